@@ -1,0 +1,185 @@
+Design review
+=============
+
+The front end was examined before any design work, in the design review of
+the front-end plan. That review took the architecture of bobfront through three
+independent passes, one on ordinary operation, one on limits and mode changes
+and one on budgets, and it worked by reading and hand calculation. Each finding
+below came with a case that fails, the plan was changed for every one of them,
+and no requirement was relaxed. The table is the project's record of those
+findings. For each one it names the test or run that will cover it, and its
+last column says whether that test or run exists in the repository yet.
+
+.. list-table:: Findings of the design review of the front-end plan
+   :header-rows: 1
+   :widths: 4 14 7 25 20 17 13
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R1
+     - START is set when the pixel leaves blanking.
+     - Serious
+     - With a level-set latch, a CLK released one dead time after BLANK falls
+       finds the anode still near 1.5 V at the long end of the VQ range. The
+       anode needs 2.5 to 7 dead times to come down from VDD. In a run with a
+       0.42/4 µm ballast and 90 fF this was 16.7 µs at VQ = 0.5 V, where the
+       dead time is 2.4 µs. SET_B is therefore still low, and START is set in
+       every blanking cycle.
+     - The latch is set by a short pulse on the rising edge of OUT, so CLK has
+       to stay low only for t_wake, the comparator's wake-up time plus the
+       pulse width. The datasheet states the blind time
+       C_ANODE × (VDD − V_trip) / I_Q(VQ). The binding row is
+       no_start_leaving_blanking.
+     - The leave-blanking sequence of the blanked bench, at both ends of the
+       VQ range, at ff_hot and ss_cold, with CLK released at t_wake. It must
+       print blanked.false_start = 0.
+     - Not written yet. The front-end netlist template
+       (netlists/spad_frontend.spice.j2) already carries the edge-set latch,
+       with SET_B = NAND(OUT, DLY_B) after a three-inverter delay and a
+       cross-coupled NAND latch reset by CLK low. The bench is added with the
+       SPAD model and functional benches.
+   * - R2
+     - The noise figure takes the square root of a number that is already
+       rms.
+     - Serious
+     - ngspice prints inoise_total in volts rms. Taking its root would turn the
+       0.6 mV estimate of the plan into 24.5 mV, which fails at every corner,
+       and the false-trigger bench would inject 40 times the real noise. A
+       check of the density at a single frequency cannot see the error.
+     - noise.vn_in_mv is 1000 × inoise_total, and sqrnoise is never set.
+     - A deck holding only a 1 kΩ resistor, rendered through the noise
+       template, must print 4.07 µV over 1 Hz to 1 MHz within 1%. The
+       integrated figure must agree with density × √bandwidth within a factor
+       of 2.
+     - Not written yet. Both checks are added with the benches of the trip,
+       delay, noise and blanked issue.
+   * - R3
+     - A reset while the anode is above the trip point does not clear START.
+     - Serious
+     - With a level-set latch, SET_B stays low for 0.36 to 0.61 dead times
+       after an avalanche. That is 7 to 12 ns at a 20 ns dead time and up to
+       300 ns at a 500 ns dead time. If CLK rises inside that window, START is
+       set again, the reset is lost and the TDC starts twice.
+     - The edge-set latch of R1. The binding row is reset_clears_start.
+     - The reset bench with an avalanche at 0.3 V excess bias and a CLK-low
+       pulse 3 ns later, at both ends of the VQ range. It must print
+       reset.start_after_reset = 0.
+     - Not written yet. The edge-set latch is already in the front-end netlist
+       template. The bench is added with the SPAD model and functional
+       benches.
+   * - R4
+     - CI cannot finish within 60 minutes.
+     - Serious
+     - ``make`` also ran signoff, so the build in CI and in every fault copy
+       nested whole signoff runs. Even without the nesting, the trip row needs
+       1,134 transients over the two kits, which is 280 mismatch runs per kit
+       doubled by the pair fault. At 4.3 core-seconds each they take 41 minutes
+       on two cores before DRC, LVS and extraction start.
+     - ``make build`` is split from ``make signoff``. A fault rebuilds only
+       what its patch touches, for one kit. The trip deck takes 100 ps steps,
+       which costs 0.1 s of CPU a run and moves the trip point by less than
+       0.01 mV. The pair fault is judged by spec:trip_point on the 7 nominal
+       runs per kit.
+     - The whole .ci/run timed under ``taskset -c 0,1`` once per release. It
+       must end within the 60-minute limit and is kept under 40 minutes.
+     - Not written yet. The split of ``make build`` from ``make signoff`` is
+       in place, but the CI time under taskset has not been measured. The run
+       is added with the release timing.
+   * - R5
+     - A plain 5T comparator cannot meet the delay and current rows together
+       on SKY130.
+     - Serious
+     - At ss −40 °C the skewed inverter and latch alone took 222 ps in the
+       first cut, which leaves 278 ps for the comparator. With C_OUT near
+       7 fF and the skewed gate switching at 0.58 V, the comparator needs
+       14.6 µA steered. A 70 mV overdrive steers only 87% of the tail, so even
+       the whole current budget falls short. The first cut measured 874 ps in
+       total.
+     - At ss −40 °C the delay is split into 250 ps for the comparator and
+       250 ps for the skewed gate, pulser and latch. The comparator design
+       study compares only candidates whose added current flows after the
+       trip, namely a regenerative output stage and an adaptive tail.
+     - The delay bench at ss_cold on the schematic of each candidate, printing
+       the comparator half and the latch half of the delay separately.
+     - Not written yet. The run is added with the comparator design study.
+   * - R6
+     - An avalanche may never set START.
+     - Serious
+     - The anode peaks at the excess bias less Rs × I_latch. With the 10 µA
+       avalanche through 20 kΩ of "Time-of-Flight 3D Imaging based on a
+       SPAD-TDC Pixel Array in Standard 65 nm CMOS Technology", a pixel at
+       0.2 V excess bias and a legal trip point of 180 mV either peaks at
+       150 mV and is not detected, or never quenches. The trip and delay
+       benches drive the anode from ideal sources, so every other row could
+       pass on a pixel that never fires.
+     - The SPAD model uses Rs = 2 kΩ and I_latch = 5 µA, which gives a 190 mV
+       peak at 0.2 V and quenches at every VQ. The binding row is
+       one_start_per_avalanche.
+     - The SPAD model's own bench against hand values of the peak, the quench
+       condition and the recharge time constant. The avalanche bench at 0.2
+       and 0.3 V excess bias and both ends of the VQ range, which must print
+       avalanche.starts = 1.
+     - Not written yet. Both benches are added with the SPAD model and
+       functional benches.
+   * - R7
+     - Two of the planted faults could end without a catch.
+     - Serious
+     - An MP1 twice as wide moves the trip point by only 18 to 30 mV, which a
+       well-matched pair can hide. A ring contact pitch below the rule is
+       refused by the ring primitive's own parameter check, so the build stops
+       before any DRC error is drawn.
+     - MP1 is drawn ten times wider in a legal pattern, which moves the trip
+       point by 60 to 100 mV. The pitch is cut in the drawing code after the
+       parameter check.
+     - Each [[fault]] run on its own when it is added. The build must complete
+       and the named item must fail.
+     - Not written yet. The runs are added with the faults issue.
+   * - R8
+     - The 300 ns trip ramp reads the trip point high by the comparator's
+       lag.
+     - Minor
+     - On the first cut at tt, a DC sweep gives 127.1 mV, the 300 ns ramp
+       135.0 mV and a 3 µs ramp 128.5 mV.
+     - The anode ramps quickly to 80 mV and then crosses the window at
+       0.1 mV/ns.
+     - The trip bench compared at one point with a DC sweep, which must agree
+       within 2 mV.
+     - Not written yet. The comparison is added with the benches of the trip,
+       delay, noise and blanked issue.
+   * - R9
+     - Leakage of the blanking switch stops the anode from recovering at the
+       longest dead time.
+     - Minor
+     - At ff 85 °C an off MB of 0.84/0.15 µm leaks 37 nA, while the ballast
+       sinks only 28 nA at a 500 ns dead time. The anode then never falls below
+       80 mV.
+     - MB is drawn with L of 0.35 µm or more.
+     - The deadtime bench, printing deadtime.anode_rest_mv at the longest VQ at
+       ff_hot. It must be 10 mV or less.
+     - Not written yet. MB is already at L = 0.35 µm in the front-end netlist.
+       The bench is added with the SPAD model and functional benches.
+   * - R10
+     - The false-trigger count saturates.
+     - Minor
+     - If CLK never goes low in the 2 µs record, the latch can count only 0 or
+       1, and a latch that starts high counts nothing.
+     - CLK is pulsed low every 100 ns, and the falling edges of SET_B are
+       counted.
+     - The false_triggers bench with one planted trnoise level that is large
+       enough to trigger. It must count more than 1.
+     - Not written yet. The bench is added with the SPAD model and functional
+       benches.
+
+Some parts of the plan were checked and kept unchanged, because no pass could
+show them failing. These are the active current (9.85 µA at tt in the first
+cut), the blanked current (about 100 nA at ff 85 °C on SKY130), the trip spread
+(a 3σ of 34 mV on SKY130 with a 4/0.15 µm pair and 0.42/0.5 µm loads, and
+11 mV on SG13G2 with an 8/0.5 µm pair and 1/1 µm loads), the dead-time range
+apart from R9, and the cell area. The SG13G2 noise estimate comes close to the
+limit at ss 85 °C with a 6 µA tail, so the SG13G2 tail is sized from the noise
+budget as well as from the delay.
