@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -27,6 +28,10 @@ def build(kit_name: str, out: Path, layout: bool = True) -> list[Path]:
         script = magic.write_script(drawn, kit, spad_frontend.CELL, out, port_order=spad_frontend.PORTS)
         magic.run(script, kit, out)
         made.append(out / f"{spad_frontend.CELL}.mag")
+        manifest = out / f"{spad_frontend.CELL}.manifest.json"
+        manifest.write_text(json.dumps({"cell": spad_frontend.CELL, "kit": kit.name, "unit": "nm",
+                                        "groups": drawn.groups}, indent=1) + "\n")
+        made.append(manifest)
     return made
 
 

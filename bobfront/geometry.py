@@ -120,9 +120,26 @@ class Layout:
         out.rects = [fn(r) for r in self.rects]
         out.labels = [Label(lb.text, fn(lb.rect), lb.port) for lb in self.labels]
         out.ports = {net: [fn(r) for r in rs] for net, rs in self.ports.items()}
-        out.groups = [dict(g) for g in self.groups]
+        out.groups = [self._map_group(g, fn) for g in self.groups]
         out.devices = [dict(d, gates=[fn(r) for r in d["gates"]]) for d in self.devices]
         out.meta = dict(self.meta)
+        return out
+
+    @staticmethod
+    def _map_group(group: dict, fn) -> dict:
+        """Moves the boxes and centroids that a manifest entry carries with its shapes."""
+        out = dict(group)
+        for key in ("outer", "inner"):
+            if key in out:
+                box = fn(Rect("box", *out[key]))
+                out[key] = (box.x0, box.y0, box.x1, box.y1)
+        if "centroids" in out:
+            # every transform here is x -> a x + b with a = +1 or -1
+            p0 = fn(Rect("box", 0, 0, 2, 2)).cx
+            p1 = fn(Rect("box", 2, 0, 4, 2)).cx
+            a = (p1 - p0) / 2
+            b = p0 - a
+            out["centroids"] = {name: a * x + b for name, x in out["centroids"].items()}
         return out
 
     def moved(self, dx: int, dy: int) -> "Layout":

@@ -138,7 +138,11 @@ last column says whether that test or run exists in the repository yet.
        parameter check.
      - Each [[fault]] run on its own when it is added. The build must complete
        and the named item must fail.
-     - Not written yet. The runs are added with the faults issue.
+     - Half written. The pitch cut is the ring_pitch_cut fault of the SKY130
+       configuration: the build completes and drc fails on licon.2, in a run
+       of ``signoff run signoff/frontend_sky130.toml --only faults`` made
+       when it was added. The widened MP1 needs the trip bench, and is added
+       with it.
    * - R8
      - The 300 ns trip ramp reads the trip point high by the comparator's
        lag.

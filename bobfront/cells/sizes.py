@@ -4,6 +4,8 @@ These are a first cut, picked by hand from the first-cut schematic runs. The siz
 replaces them. Each entry is (kind, finger width, length, fingers).
 """
 
+from bobfront.kits import KitError
+
 FIRST_CUT = {
     "sky130": {
         # ballast and blanking
@@ -14,9 +16,9 @@ FIRST_CUT = {
         "MT": ("pmos", 2000, 1000, 2),
         "MTE": ("pmos", 2000, 150, 1),
         # input pair and its dummies
-        "MP1": ("pmos", 2000, 150, 2),
-        "MP2": ("pmos", 2000, 150, 2),
-        "MPD": ("pmos", 2000, 150, 1),
+        "MP1": ("pmos", 2000, 500, 2),
+        "MP2": ("pmos", 2000, 500, 2),
+        "MPD": ("pmos", 2000, 500, 1),
         # load mirror and its dummies
         "MN1": ("nmos", 420, 500, 2),
         "MN2": ("nmos", 420, 500, 2),
@@ -27,14 +29,14 @@ FIRST_CUT = {
         "MIBP": ("pmos", 420, 150, 1),
         "MIBN": ("nmos", 420, 150, 1),
         # edge pulser: skewed NAND2 and three inverters
-        "MSP": ("pmos", 420, 500, 1),
+        "MSP": ("pmos", 420, 150, 1),
         "MSN": ("nmos", 1000, 150, 1),
-        "MD1P": ("pmos", 420, 500, 1),
-        "MD1N": ("nmos", 1000, 150, 1),
-        "MD2P": ("pmos", 420, 500, 1),
-        "MD2N": ("nmos", 420, 500, 1),
-        "MD3P": ("pmos", 420, 500, 1),
-        "MD3N": ("nmos", 420, 500, 1),
+        "MD1P": ("pmos", 420, 150, 1),
+        "MD1N": ("nmos", 700, 150, 1),
+        "MD2P": ("pmos", 420, 700, 1),
+        "MD2N": ("nmos", 420, 700, 1),
+        "MD3P": ("pmos", 420, 700, 1),
+        "MD3N": ("nmos", 420, 700, 1),
         # latch: START = NAND(SET_B, START_B), START_B = NAND(CLK, START)
         "MLAP": ("pmos", 840, 150, 1),
         "MLAN": ("nmos", 840, 150, 1),
@@ -48,4 +50,4 @@ def sizes(kit_name: str) -> dict:
     try:
         return FIRST_CUT[kit_name]
     except KeyError:
-        raise KeyError(f"the front end has no sizes for kit '{kit_name}'") from None
+        raise KitError(f"the front end has no sizes for kit '{kit_name}' yet") from None

@@ -144,7 +144,7 @@ def _place_tier(tile, rows, x, columns, inputs, place_p, place_n) -> None:
         for k, net in enumerate(gate.levels):
             inputs.setdefault(net, []).append((gate.name, x - (340 if k == 0 else 810)))
         following = rows[i + 1][0] if i + 1 < len(rows) else None
-        clear = 550 if following is not None and len(following.levels) > 1 else 280
+        clear = 550 if following is not None and len(following.levels) > 1 else 300
         columns[gate.output] = x + max(prow.meta["right"], nrow.meta["right"]) + clear
         previous = gate.output
 

@@ -62,5 +62,11 @@ class Kit:
 def load(name: str) -> Kit:
     if name not in KNOWN:
         raise KitError(f"unknown kit '{name}'; known kits: {', '.join(sorted(KNOWN))}")
-    module = importlib.import_module(f"bobfront.kits.{KNOWN[name]}")
-    return module.KIT
+    try:
+        module = importlib.import_module(f"bobfront.kits.{KNOWN[name]}")
+    except ModuleNotFoundError as error:
+        raise KitError(f"the data of kit '{name}' is missing ({error.name})") from None
+    kit = getattr(module, "KIT", None)
+    if not isinstance(kit, Kit):
+        raise KitError(f"the data of kit '{name}' defines no KIT")
+    return kit

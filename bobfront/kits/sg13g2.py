@@ -81,7 +81,7 @@ KIT = Kit(
         # cut (V1.a, Vn.a) and the 5 nm metal enclosure of Mn.c and Vn.c. Spacings are the
         # cut spacing less 10 nm, and each enclosure is the rule less those 5 nm. Metal1
         # must also clear a drawn Via1 by 5 nm on every side and 45 nm at an end (V1.c,
-        # V1.c1); no key carries this, since SKY130's li needs no enclosure of mcon.
+        # V1.c1), which r0_enc_v01 and r0_enc_v01_dir carry.
         # via1 (V1.a, V1.b, Mn.c, Mn.c1)
         "v01": 200,
         "v01_space": 210,

@@ -62,6 +62,7 @@ KIT = Kit(
         "diff_enc_cont_dir": 60,
         "tap_enc_cont": 120,
         "cont_gate_space": 55,
+        # poly contact to p+ diffusion (licon.9 with psdm.5a)
         "cont_poly_pdiff_space": 235,
         "cont_poly_diff_space": 190,
         "poly_enc_cont": 50,
@@ -70,6 +71,7 @@ KIT = Kit(
         "r0_width": 170,
         "r0_space": 170,
         "r0_enc_cont_dir": 80,
+        # li needs no enclosure of mcon beyond covering it (ct.4)
         "r0_enc_v01": 0,
         "r0_enc_v01_dir": 0,
         "r0_min_area": 56100,

@@ -5,7 +5,7 @@ from __future__ import annotations
 from bobfront.geometry import Layout
 from bobfront.kits import Kit
 from bobfront.primitives.mosrow import RowSpec, mos_row
-from bobfront.primitives.pattern import Device, PatternError, diffusion_nets, symmetric
+from bobfront.primitives.pattern import Device, PatternError, diffusion_nets, parse, symmetric
 
 
 def _group(kit: Kit, name: str, kind: str, a: Device, b: Device, pattern: str,
@@ -13,6 +13,9 @@ def _group(kit: Kit, name: str, kind: str, a: Device, b: Device, pattern: str,
            reach: dict[str, int], levels: list[str], exits: dict[str, str],
            offsets: dict[str, int] | None, ring: str | None, track_base: int | None) -> Layout:
     devices = {"A": a, "B": b}
+    parse(pattern, devices)
+    if not (pattern.startswith("D") and pattern.endswith("D")):
+        raise PatternError(f"{name}: pattern {pattern} needs a dummy at each end")
     fingers, strips = diffusion_nets(pattern, devices, dummy="D", dummy_net=dummy_net,
                                      dummy_prefix=dummy_prefix)
     ties = [i for i, f in enumerate(fingers) if f.dummy]
@@ -30,6 +33,8 @@ def _group(kit: Kit, name: str, kind: str, a: Device, b: Device, pattern: str,
         xs = [x for f, x in zip(fingers, gates_x) if f.device == dev.name]
         centroids[dev.name] = sum(xs) / len(xs)
         widths[dev.name] = w * len(xs)
+    if centroids[a.name] != centroids[b.name]:
+        raise PatternError(f"{name}: pattern {pattern} is not common-centroid")
     row.groups.append({
         "group": name,
         "kind": kind,

@@ -1,0 +1,32 @@
+# bobfront: build the views, sign them off, run the own tests
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+KITS := sky130
+CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all build signoff test setup clean
+
+all: build signoff
+
+# the package and its test runner, in a venv that reuses the system's NumPy and Jinja2
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+build: setup
+	$(foreach kit,$(KITS),$(PY) -m bobfront.build $(kit) &&) true
+
+signoff:
+	$(foreach config,$(CONFIGS),signoff run $(config) &&) true
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+import pytest
+
+from bobfront import kits, netlist
+from bobfront.cells.sizes import sizes
+from bobfront.kits import KitError
+from bobfront.netlist import ROOT, TemplateError
+
+FRONTEND = ROOT / "netlists/spad_frontend.spice.j2"
+SUPPLY = ROOT / "benches/supply.spice.j2"
+
+NMOS = ["MQ", "MQE", "MN1", "MN2", "MND1", "MND2", "MC", "MIBN",
+        "MSN1", "MSN2", "MD1N", "MD2N", "MD3N", "MLAN1", "MLAN2", "MLBN1", "MLBN2"]
+PMOS = ["MB", "MT", "MTE", "MP1", "MP2", "MPD1", "MPD2", "MIBP",
+        "MSP1", "MSP2", "MD1P", "MD2P", "MD3P", "MLAP1", "MLAP2", "MLBP1", "MLBP2"]
+
+
+@pytest.fixture
+def sky130():
+    return kits.load("sky130")
+
+
+def models(text):
+    """Maps each instance name, without the kit's prefix, to its model."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found[words[0][1:]] = words[5]
+    return found
+
+
+def test_frontend_has_every_device(sky130):
+    found = models(netlist.render(FRONTEND, sky130))
+    assert sorted(found) == sorted(NMOS + PMOS)
+    for name in NMOS:
+        assert found[name] == "sky130_fd_pr__nfet_01v8", name
+    for name in PMOS:
+        assert found[name] == "sky130_fd_pr__pfet_01v8", name
+
+
+def test_missing_template(sky130, tmp_path):
+    with pytest.raises(TemplateError, match="missing"):
+        netlist.render(tmp_path / "absent.spice.j2", sky130)
+
+
+def test_size_below_minimum(sky130):
+    table = dict(sizes("sky130"))
+    table["MC"] = ("nmos", 300, 150, 1)
+    with pytest.raises(KitError, match="below"):
+        netlist.render(FRONTEND, sky130, sizes=table)
+
+
+def test_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        kits.load("nokit")
+
+
+def test_supply_bench(sky130, tmp_path):
+    out = tmp_path / "supply.spice"
+    text = netlist.render(SUPPLY, sky130, out)
+    lines = text.splitlines()
+    assert out.read_text() == text
+    assert lines[0].startswith("* ") and lines[0][2:].strip()
+    assert any(line.split()[-1:] == ["spad_frontend"] for line in lines if line.startswith("X"))
+    directives = [line.split()[0].lower() for line in lines if line.startswith(".")]
+    assert ".include" not in directives and ".lib" not in directives

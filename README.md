@@ -1,0 +1,48 @@
+# bobfront
+
+bobfront is a Python library of analog layout primitives and the SPAD sensing front end
+that we build with it. The primitives draw every rectangle themselves from the kit's
+rules: MOSFET rows whose fingers share diffusion, common-centroid pairs with end dummies,
+ratioed mirrors, and p+ substrate and n-well guard rings. Each returns its shapes, its
+ports and a manifest of its matched groups, and Magic writes the result as a cell.
+
+The front end (`spad_frontend`) senses a SPAD's anode with a PMOS-input comparator, sets
+a NAND latch with a pulse on the comparator's rising edge, and holds START until the pixel
+clock clears it. One netlist template and one layout program serve SKY130 and SG13G2.
+Release 0.1 builds it on SKY130 first.
+
+## Running it
+
+On a machine with the tools below, from a fresh clone:
+
+    make         # sets up the package, builds every view and signs them off
+    make test    # the library's own tests
+
+`make build` renders the netlists and benches into `build/KIT` and draws the layouts,
+`make signoff` runs the sign-off on what was built, and `make` does both.
+
+## What it needs
+
+| tool | use |
+|---|---|
+| Python 3.9 or newer | the library; `make` installs it in `build/venv` with Jinja2, NumPy and pytest |
+| Magic | writes the layout, and extracts it for LVS |
+| netgen, ngspice, KLayout | LVS, simulation and DRC, run by `signoff` |
+| process kits under `PDK_ROOT` | sky130A and ihp-sg13g2 |
+| `signoff` | the project's sign-off command |
+
+`signoff` judges what the project builds: DRC, LVS, extraction, and every row of the
+specification at every corner on the extracted netlist. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in
+`signoff/pending`, which CI prints on every run.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `bobfront/` | kits, geometry, the Magic writer, primitives, cells, sizing and own checks |
+| `netlists/` | Jinja2 templates of the cell netlists |
+| `benches/` | Jinja2 templates of the ngspice benches |
+| `signoff/` | sign-off configurations, the locked limits and the list of open items |
+| `tests/` | pytest tests, with inputs we write in `tests/cases` and others in `tests/fixtures` |
+| `doc/` | design notes and the design review table |
