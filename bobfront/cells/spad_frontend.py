@@ -1,12 +1,4 @@
-"""The SPAD front-end tile, assembled from the library's primitives.
-
-The tile has VDD along its top edge and VSS along its bottom edge, over the n-well ring
-and the p+ ring that they strap. The global lines run straight up the tile on the third
-metal, so that tiles abut into a column. Inside the n-well ring lie the tail, its switch,
-the blanking switch and the p-side of the pulser and latch. Inside the p+ ring lie the
-input pair in its own well, the ballast, the load mirror, the clamp and the n-side of the
-logic. The logic's inputs and outputs cross between the rings on vertical straps.
-"""
+"""The SPAD front-end tile, assembled from the library's primitives (see doc/frontend_layout.rst)."""
 
 from __future__ import annotations
 
@@ -60,10 +52,6 @@ LOGIC = [
 ]
 
 
-def _size(table: dict, key: str) -> tuple[str, int, int, int]:
-    return table[key]
-
-
 def _fingers(pairs: list[tuple[str, str]]) -> list[Finger]:
     return [Finger(device, gate) for device, gate in pairs]
 
@@ -78,7 +66,7 @@ def _place(row: Layout, x: int, y: int, w: int, flip: bool = False) -> Layout:
 def _row(kit: Kit, table: dict, name: str, fingers: list[Finger], strips: list[str], size: str,
          tracks: list, levels: list[str], exits: dict | None = None, reach: dict | None = None,
          offsets: dict | None = None, track_base: int | None = None) -> tuple[Layout, int]:
-    kind, w, l, _ = _size(table, size)
+    kind, w, l, _ = table[size]
     row = mos_row(kit, RowSpec(name, kind, fingers, strips, w, l, tracks=tracks, reach=reach or {},
                                levels=levels, exits=exits or {}, offsets=offsets or {},
                                track_base=track_base))
@@ -97,9 +85,6 @@ class Tile:
         self.rows[name] = row
         self.cell.merge(row, prefix=f"{name}.")
         return row
-
-    def add(self, *rects: Rect) -> None:
-        self.cell.add(*rects)
 
     def port(self, row: str, net: str) -> Rect:
         return self.rows[row].one_port(net)
@@ -164,14 +149,12 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     gap = 400
 
     def size(key):
-        return _size(table, key)
+        return table[key]
 
     # vertical plan, bottom up: VSS rail, bottom row, ballast row, pair well, VDD well
     base_bottom = least_track_base(kit, size("MN1")[2], ties=True)
-    base_top = least_track_base(kit, size("MT")[2], ties=False)
     y_bottom = tw + r["r1_space"] + base_bottom + pitch + 310
     vss_reach = y_bottom - tw // 2
-    rail_gap = 2 * pitch + 310 - 150 + r["r1_space"] + base_top - 200 + 200
     x_ring = 180
 
     # pair and the ANODE line at its left strap
@@ -198,11 +181,13 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     x_mirror = x_n1 - 320 - mirror.meta["right"]
     mirror = tile.add_row("mirror", _place(mirror, x_mirror, y_bottom, w_mn, flip=True))
 
-    # clamp, east of the channel
-    w_mc = size("MC")[1]
+    # clamp east of the channel, its source under the ballast switch's
+    w_mc, w_mqe = size("MC")[1], size("MQE")[1]
     mc, _ = _row(kit, table, "MC", [Finger("MC", "BLANK")], ["OUT", "VSS"], "MC", [None, "OUT"],
                  ["BLANK"], {"BLANK": "right"}, reach={"VSS": vss_reach + w_mc}, track_base=base_bottom)
-    x_mc = x_east + _row(kit, table, "MQE", [Finger("MQE", "BLANK_B")], ["QX", "VSS"], "MQE", [], ["BLANK_B"])[0].meta["strips_x"][1] - mc.meta["strips_x"][1]
+    mqe_strips = mos_row(kit, RowSpec("MQE", "nmos", [Finger("MQE", "BLANK_B")], ["QX", "VSS"], w_mqe,
+                                      size("MQE")[2], levels=["BLANK_B"])).meta["strips_x"]
+    x_mc = x_east + mqe_strips[1] - mc.meta["strips_x"][1]
     mc = tile.add_row("MC", _place(mc, x_mc, y_bottom, w_mc, flip=True))
     bottom_top = max(_extent(row).y1 for row in (mirror, mc))
 
@@ -212,7 +197,6 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     mq, _ = _row(kit, table, "MQ", [Finger("MQ", "VQ")], ["ANODE", "QX"], "MQ", ["QX"], ["VQ"],
                  {"VQ": "left"}, reach={"ANODE": -1200}, offsets={"VQ": 520})
     mq = tile.add_row("MQ", _place(mq, x_anode - mq.meta["strips_x"][0], y_ballast, w_mq, flip=True))
-    w_mqe = size("MQE")[1]
     mqe, _ = _row(kit, table, "MQE", [Finger("MQE", "BLANK_B")], ["QX", "VSS"], "MQE", ["QX"],
                   ["BLANK_B"], {"BLANK_B": "right"}, reach={"VSS": y_ballast + w_mqe - tw // 2})
     mqe = tile.add_row("MQE", _place(mqe, x_east, y_ballast, w_mqe, flip=True))
@@ -290,8 +274,8 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     diffs = [rr for row in p_rows for rr in row.on_layer("diff_p")]
     vdd_track = tile.rows[f"{rows_b[0][0].name}_p"].one_port("VDD")
     tap_cy = (vdd_track.y0 + vdd_track.y1) // 2
-    tier_b_tap = (min(d.x0 for d in diffs), None, tap_cy)
-    well_b = (min(d.x0 for d in diffs) - r["nwell_enc_pdiff"], min(d.y0 for d in diffs) - r["nwell_enc_pdiff"],
+    tap_start = min(d.x0 for d in diffs)
+    well_b = (tap_start - r["nwell_enc_pdiff"], min(d.y0 for d in diffs) - r["nwell_enc_pdiff"],
               tap_cy + tw // 2 + r["nwell_enc_ntap"])
     cell.meta.update({"a_bottom": a_bottom, "b_top": b_top})
 
@@ -299,8 +283,7 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     x_vdd_drop = max(columns.values()) + 2 * 130 + r["r1_space"] + 40
     tap_end = x_vdd_drop + 150
     x_right = tap_end + r["nwell_enc_ntap"] + r["ptap_nwell_space"] + 10
-    cell.merge(tap_strip(kit, "n", "VDD", tier_b_tap[0], tap_end, tier_b_tap[2], name="tier_b_tap"),
-               prefix="tier_b_tap.")
+    cell.merge(tap_strip(kit, "n", "VDD", tap_start, tap_end, tap_cy, name="tier_b_tap"), prefix="tier_b_tap.")
     cell.add(Rect("nwell", well_b[0], well_b[1], tap_end + r["nwell_enc_ntap"], well_b[2]))
     rail_center = y_top + rail_above
     vdd_inner = Rect("box", x_ring + tw, vdd_ring_inner_bottom, x_right, rail_center - tw // 2)
@@ -311,7 +294,9 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     top_edge = rail_center + tw // 2 + r["nwell_enc_ntap"]
     right_edge = x_right + tw + r["nwell_enc_ntap"]
 
-    _route(tile, kit, locals())
+    _route(tile, kit, {"tw": tw, "channel": channel, "x_anode": x_anode, "top_edge": top_edge,
+                       "right_edge": right_edge, "columns": columns, "inputs": inputs, "x_right": x_right,
+                       "x_vdd_drop": x_vdd_drop, "rail_center": rail_center})
 
     # inner nets carry their schematic names
     named = set()

@@ -48,6 +48,17 @@ def _group(kit: Kit, name: str, kind: str, a: Device, b: Device, pattern: str,
     return row
 
 
+def _pattern(name: str, pattern: str | None, fingers_a: int, fingers_b: int) -> str:
+    """The given pattern, or a symmetric one, holding the finger counts asked for."""
+    if pattern is None:
+        pattern = symmetric({"A": fingers_a, "B": fingers_b})
+    counts = {c: pattern.count(c) for c in "AB"}
+    if counts != {"A": fingers_a, "B": fingers_b}:
+        raise PatternError(f"{name}: pattern {pattern} draws {counts['A']} and {counts['B']} fingers, "
+                           f"not {fingers_a} and {fingers_b}")
+    return pattern
+
+
 def common_centroid_pair(kit: Kit, kind: str, a: Device, b: Device, w: int, l: int,
                          fingers_a: int = 2, fingers_b: int = 2, pattern: str | None = None,
                          dummy_net: str | None = None, name: str = "pair",
@@ -62,12 +73,7 @@ def common_centroid_pair(kit: Kit, kind: str, a: Device, b: Device, w: int, l: i
     """
     if a.source != b.source:
         raise PatternError(f"{name}: a pair shares its source, but {a.name} and {b.name} do not")
-    if pattern is None:
-        pattern = symmetric({"A": fingers_a, "B": fingers_b})
-    counts = {c: pattern.count(c) for c in "AB"}
-    if counts != {"A": fingers_a, "B": fingers_b}:
-        raise PatternError(f"{name}: pattern {pattern} draws {counts['A']} and {counts['B']} fingers, "
-                           f"not {fingers_a} and {fingers_b}")
+    pattern = _pattern(name, pattern, fingers_a, fingers_b)
     dummy_net = dummy_net or a.source
     tracks = tracks if tracks is not None else [a.source, a.drain, b.drain]
     levels = [a.gate, b.gate] if a.gate != b.gate else [a.gate]
@@ -92,12 +98,7 @@ def ratioed_mirror(kit: Kit, kind: str, reference: Device, output: Device, w: in
     if min(ratio) < 1 or unit_fingers < 1:
         raise PatternError(f"{name}: ratio {ratio} and unit fingers {unit_fingers} must be positive")
     fingers_a, fingers_b = ratio[0] * unit_fingers, ratio[1] * unit_fingers
-    if pattern is None:
-        pattern = symmetric({"A": fingers_a, "B": fingers_b})
-    counts = {c: pattern.count(c) for c in "AB"}
-    if counts != {"A": fingers_a, "B": fingers_b}:
-        raise PatternError(f"{name}: pattern {pattern} draws {counts['A']} and {counts['B']} fingers, "
-                           f"not the ratio {ratio[0]}:{ratio[1]} of {unit_fingers} fingers")
+    pattern = _pattern(name, pattern, fingers_a, fingers_b)
     dummy_net = dummy_net or reference.source
     tracks = tracks if tracks is not None else [reference.drain, output.drain]
     return _group(kit, name, kind, reference, output, pattern, w, l, dummy_net, dummy_prefix,

@@ -1,11 +1,4 @@
-"""A row of MOSFET fingers on one diffusion, with its own contacts, gate straps and tracks.
-
-The row is drawn with its diffusion from y = 0 to y = w. Gate straps on the first routing
-layer run below it, one level for each gate net. Source and drain columns rise on the
-second routing layer to tracks on the third, or to a given height where a rail lies.
-A dummy's gate can be tied above the row to the strip beside it. Flip the row in y to
-have the straps above.
-"""
+"""A row of MOSFET fingers on one diffusion, with its contacts, gate straps and tracks (see doc/frontend_layout.rst)."""
 
 from __future__ import annotations
 
