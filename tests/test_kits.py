@@ -39,6 +39,9 @@ def test_off_grid_size_is_refused():
     kit = kits.load("sky130")
     with pytest.raises(KitError, match="grid"):
         kit.check_size("nmos", 423, 150)
+    with pytest.raises(KitError, match="multiple"):
+        kit.check_size("nmos", 420, 155)
+    kit.check_size("nmos", 425, 160)
 
 
 def test_unknown_rule_and_layer_fail_clearly():

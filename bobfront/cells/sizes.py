@@ -1,7 +1,7 @@
-"""First-cut device sizes of the front end, in nanometres.
+"""First-cut device sizes of the front end in nanometres, each as (kind, finger width, length, fingers).
 
-These are a first cut, picked by hand from the first-cut schematic runs. The sizing study
-replaces them. Each entry is (kind, finger width, length, fingers).
+In schematic runs the SKY130 first cut fires once and clears on reset at all seven corners,
+but it misses the delay row. The sizing study replaces it.
 """
 
 from bobfront.kits import KitError

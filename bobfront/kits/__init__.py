@@ -55,8 +55,11 @@ class Kit:
         if l < lmin:
             raise KitError(f"{kind} length {l} nm is below the {self.name} minimum of {lmin} nm")
         grid = self.rule("grid")
-        if w % grid or l % grid:
-            raise KitError(f"{kind} size {w} x {l} nm is off the {grid} nm grid of {self.name}")
+        if w % grid:
+            raise KitError(f"{kind} width {w} nm is off the {grid} nm grid of {self.name}")
+        # the gate is drawn about its centre, which must stay on the grid too
+        if l % (2 * grid):
+            raise KitError(f"{kind} length {l} nm is not a multiple of {2 * grid} nm on {self.name}")
 
 
 def load(name: str) -> Kit:

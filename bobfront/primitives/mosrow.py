@@ -109,10 +109,7 @@ def mos_row(kit: Kit, spec: RowSpec) -> Layout:
     cont = g["cont"]
     half = cont // 2
     pitch = pitch_for(kit, l)
-    end = r["diff_enc_cont"] + cont + r["cont_gate_space"]
-    if end < r["diff_ext"]:
-        end = r["diff_ext"]
-    end = _even(end, r["grid"]) if (end + l // 2) % r["grid"] else end
+    end = max(r["diff_enc_cont"] + cont + r["cont_gate_space"], r["diff_ext"])
     if w < cont + 2 * r["diff_enc_cont_dir"]:
         raise RowError(f"{spec.name}: width {w} leaves no room for a contact")
 
@@ -175,8 +172,9 @@ def mos_row(kit: Kit, spec: RowSpec) -> Layout:
     via_pad = r["v01"] + 2 * r["r1_enc_v01_dir"]
     for k, net in enumerate(spec.levels):
         pc0, pc1 = level_y[net]
-        xs = [gx for f, gx in zip(spec.fingers, gates_x) if f.gate == net]
-        xs = xs or gates_x
+        xs = [gx for f, i, gx in zip(spec.fingers, range(nf), gates_x) if f.gate == net and i not in spec.ties]
+        if not xs:
+            raise RowError(f"{spec.name}: strap level {net} has no gate")
         offset = spec.offsets.get(net, 320 + k * (via_pad + r["r1_space"] + 40))
         if spec.exits.get(net, "left") == "left":
             px = -offset
@@ -199,7 +197,7 @@ def mos_row(kit: Kit, spec: RowSpec) -> Layout:
 
     # columns on the second layer to tracks or rails
     track_y = {}
-    least = clear + cont + r["r0_enc_cont_dir"] + 40 if spec.ties else 200
+    least = least_track_base(kit, l, bool(spec.ties), spec.kind)
     if spec.track_base is not None and spec.track_base < least:
         raise RowError(f"{spec.name}: tracks {spec.track_base} nm above the diffusion would cross its gate ties")
     base = w + (spec.track_base if spec.track_base is not None else least)
