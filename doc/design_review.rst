@@ -87,9 +87,10 @@ last column says whether that test or run exists in the repository yet.
        runs per kit.
      - The whole .ci/run timed under ``taskset -c 0,1`` once per release. It
        must end within the 60-minute limit and is kept under 40 minutes.
-     - Not written yet. The split of ``make build`` from ``make signoff`` is
-       in place, but the CI time under taskset has not been measured. The run
-       is added with the release timing.
+     - Partly. The split of ``make build`` from ``make signoff`` is in place.
+       A clean clone ran .ci/run under ``taskset -c 0,1`` in 37 s with only
+       the supply bench written, so that time says nothing yet about the full
+       release. The timing of the release itself is still to come.
    * - R5
      - A plain 5T comparator cannot meet the delay and current rows together
        on SKY130.
