@@ -181,15 +181,11 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     x_mirror = x_n1 - 320 - mirror.meta["right"]
     mirror = tile.add_row("mirror", _place(mirror, x_mirror, y_bottom, w_mn, flip=True))
 
-    # clamp east of the channel, its source under the ballast switch's
+    # clamp east of the channel, placed once the ballast switch above it is
     w_mc, w_mqe = size("MC")[1], size("MQE")[1]
     mc, _ = _row(kit, table, "MC", [Finger("MC", "BLANK")], ["OUT", "VSS"], "MC", [None, "OUT"],
                  ["BLANK"], {"BLANK": "right"}, reach={"VSS": vss_reach + w_mc}, track_base=base_bottom)
-    mqe_strips = mos_row(kit, RowSpec("MQE", "nmos", [Finger("MQE", "BLANK_B")], ["QX", "VSS"], w_mqe,
-                                      size("MQE")[2], levels=["BLANK_B"])).meta["strips_x"]
-    x_mc = x_east + mqe_strips[1] - mc.meta["strips_x"][1]
-    mc = tile.add_row("MC", _place(mc, x_mc, y_bottom, w_mc, flip=True))
-    bottom_top = max(_extent(row).y1 for row in (mirror, mc))
+    bottom_top = max(_extent(mirror).y1, _extent(_place(mc, 0, y_bottom, w_mc, flip=True)).y1)
 
     # ballast row: MQ under the ANODE line, MQE east of the channel
     w_mq = size("MQ")[1]
@@ -200,6 +196,10 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     mqe, _ = _row(kit, table, "MQE", [Finger("MQE", "BLANK_B")], ["QX", "VSS"], "MQE", ["QX"],
                   ["BLANK_B"], {"BLANK_B": "right"}, reach={"VSS": y_ballast + w_mqe - tw // 2})
     mqe = tile.add_row("MQE", _place(mqe, x_east, y_ballast, w_mqe, flip=True))
+
+    # MC's source column lies under MQE's, so that both reach the rail in one
+    x_mc = x_east + mqe.meta["strips_x"][1] - mc.meta["strips_x"][1]
+    mc = tile.add_row("MC", _place(mc, x_mc, y_bottom, w_mc, flip=True))
     ballast_top = max(_extent(row).y1 for row in (mq, mqe))
 
     # pair well above the ballast row
