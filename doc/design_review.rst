@@ -39,10 +39,12 @@ last column says whether that test or run exists in the repository yet.
        VQ range, at ff_hot and ss_cold, with CLK released at t_wake. It must
        print blanked.false_start = 0.
      - Not written yet. The front-end netlist template
-       (netlists/spad_frontend.spice.j2) already carries the edge-set latch,
-       with SET_B = NAND(OUT, DLY_B) after a three-inverter delay and a
-       cross-coupled NAND latch reset by CLK low. The bench is added with the
-       SPAD model and functional benches.
+       (netlists/spad_frontend.spice.j2) carries the edge-set latch, with
+       SET_B = NAND(EDGE, DLY_B) behind the skewed gate and a four-gate delay
+       chain that CLK low holds off, and a cross-coupled NAND latch reset by
+       CLK low. The clk_low bench of R12 leaves blanking with CLK low and
+       passes. The bench with the SPAD model is added with the functional
+       benches.
    * - R2
      - The noise figure takes the square root of a number that is already
        rms.
@@ -179,6 +181,143 @@ last column says whether that test or run exists in the repository yet.
        enough to trigger. It must count more than 1.
      - Not written yet. The bench is added with the SPAD model and functional
        benches.
+
+Second round
+------------
+
+The plan was read again once the first SKY130 tile had landed, and a second
+review added the findings below. Four of them (R11 to R14) came to the project
+as cases to try on the tile itself, and each was first run in the shortest
+simulation that could show it. Those scratch runs used the tile of commit
+838b8a2 as extracted by ``signoff extract`` with resistance, the kit's combined
+models and 10 fF on START. They are not committed. The figures they gave are
+quoted in the rows.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 4 14 7 25 20 17 13
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R11
+     - A slow recharge through the trip point sets START again.
+     - Serious
+     - The pulser NAND and the first delay inverter both read OUT. When the
+       anode falls slowly after a reset, OUT falls slowly too, and if the
+       inverter switches above the NAND, SET_B goes low without a photon. On
+       the extracted tile at ff_hot, with the anode held at 0.3 V through a
+       2 ns CLK-low pulse and then falling at 0.47 mV/ns, two of eight
+       mismatch runs (ngspice rndseed 1 to 8, 1.43 mV rms of noise on VREF)
+       set START again at 355 and 412 ns, and a third gave a 0.58 V runt.
+       At nominal the closest corner was ff_hot, with START reaching 0.29 V.
+     - A skewed inverter is now the only reader of OUT, and the pulser and
+       the delay chain both take its output. MH, a device as large as MN1
+       with its source on D2, shares the N1 current once OUT is high, which
+       gives 38 to 50 mV of hysteresis at the seven corners (DC sweeps up and
+       down on the schematic). It stops conducting when D2 rises, so the
+       comparator always releases once the anode is below the lower trip
+       point.
+     - The recharge bench: START edges after the reset until the anode is at
+       rest, with 1.5 mV rms of noise on VREF, plus a missing second
+       detection. Rows one_edge_on_recharge at every corner and
+       one_edge_on_recharge_mismatch over 8 samples at ff_hot, in
+       signoff/frontend_sky130.toml.
+     - Fixed. Both rows pass in ``signoff run signoff/frontend_sky130.toml``
+       on the redrawn tile, where the lower trip point (recharge.release_mv)
+       lies between 47 and 101 mV. The same benches run on the tile of
+       838b8a2 (its release probe moved to its D1) failed
+       one_edge_on_recharge at ff_hot and fs and the mismatch row in six of
+       eight samples. The reset bench with the SPAD model is still to come
+       with the functional benches.
+   * - R12
+     - START pulses high while CLK is low.
+     - Serious
+     - While CLK is low START_B is high, so START is the inverse of SET_B. On
+       the extracted tile at tt, BLANK falling at 10 ns with CLK held low gave
+       a full START pulse at 12.8 ns.
+     - While CLK is low the chain's first gate (a NAND with CLK) holds its
+       output high and its third gate (also a NAND with CLK) holds DLY_B low,
+       so SET_B cannot fall. The pulser reads the edge inverter, which is not
+       gated, so no gate was added to the detection path beyond the skewed
+       gate of R11.
+     - The clk_low bench: START edges while CLK is low over the exit from
+       blanking and over a photon on the armed anode, plus a missing
+       detection afterwards. Row no_start_while_clk_low in
+       signoff/frontend_sky130.toml.
+     - Fixed. The row passes on the redrawn tile at every corner. The tile of
+       838b8a2 failed it at every corner in the same run as R11's. The
+       blanked bench with the SPAD model is still to come.
+   * - R13
+     - A pixel whose trip point is legal misses avalanches at the shortest
+       dead time.
+     - Serious
+     - The anode is above a high trip point for well under a nanosecond,
+       which moves too little charge onto OUT. The redrawn tile misses even
+       at its nominal trip point: in the clk_low deck on the extracted tile at
+       tt, a 15 fC photon (0.2 V peak) with VQ at 1.08 V left OUT at 0.73 V
+       and gave no START, while 22.5 fC (0.3 V) set START 2.6 ns later.
+     - The avalanche bench runs the 0.2 V case at the shortest dead time
+       again with VREF raised by 35 mV (R17), and the design must fire there.
+     - The avalanche bench's margin run: avalanche.starts = 1.
+     - Not built yet. The row one_start_per_avalanche is pending with this
+       rule in its reason. The speed it needs is the comparator study's.
+   * - R14
+     - A comparator that sticks high passes every row.
+     - Serious
+     - A regenerative stage strong enough to help at ss -40 °C can hold OUT
+       high at ff once the anode is back at rest. MH of R11 is such a stage.
+     - MH takes a fixed share of the mirror current, set by its size against
+       MN1, and never more than MN1 itself, so OUT falls once the anode is
+       well below VREF at every corner.
+     - A second detection after recharge and reset in the recharge bench, and
+       a photon after leaving blanking in the clk_low bench. A missing START
+       counts in both figures.
+     - Fixed for MH. The avalanche and blanked benches with the SPAD model
+       are still to come.
+   * - R15
+     - The layout triples the detection delay.
+     - Serious
+     - On the tile of 838b8a2, a 0.2 V step took 1.37 ns to START on the
+       schematic and 4.09 ns on the extracted netlist at tt.
+     - Every speed figure is taken on the extracted netlist, and the fast
+       nodes get a wiring budget in the floorplan.
+     - The delay bench in signoff at every corner.
+     - Partly. The front end is extracted with wire resistance as well as
+       capacitance. The delay bench is still to come.
+   * - R16
+     - Holding only the pulser's delayed input low makes a START at the CLK
+       edge.
+     - Serious
+     - An edge that entered the chain while CLK was low is released
+       unsettled when CLK rises.
+     - The chain's input is held high and its output low while CLK is low
+       (the two NAND gates of R12).
+     - The reset bench with photons around both CLK edges at tt and ss_cold.
+     - Not written yet. The circuit has the fix.
+   * - R17
+     - The margin run at VREF + 50 mV cannot fire.
+     - Serious
+     - At the upper edge of the trip window a short avalanche moves a
+       quarter of the charge that OUT needs.
+     - The margin run raises VREF by 35 mV, and the nominal trip plus 3σ is
+       held to 165 mV or less.
+     - The avalanche bench's margin run.
+     - Not built yet.
+   * - R18
+     - The noise operating point is bistable once OUT has hysteresis.
+     - Minor
+     - With hysteresis, the operating point after the DC sweep can land on
+       the upper branch and read a far lower gain.
+     - The noise bench starts from the sweep point, prints its OUT level and
+       fails when OUT is more than 10 mV from the skewed gate's threshold.
+     - The noise bench, and a test with OUT forced 20 mV off.
+     - Not written yet. The tile now has hysteresis, so the bench must do
+       this from the start.
 
 Some parts of the plan were checked and kept unchanged, because no pass could
 show them failing. These are the active current (9.85 µA at tt in the first

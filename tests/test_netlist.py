@@ -8,11 +8,12 @@ from bobfront.netlist import ROOT, TemplateError
 FRONTEND = ROOT / "netlists/spad_frontend.spice.j2"
 SUPPLY = ROOT / "benches/supply.spice.j2"
 
-NMOS = ["MQ", "MQE", "MN1", "MN2", "MND1", "MND2", "MC", "MIBN",
-        "MSN1", "MSN2", "MD1N", "MD2N", "MD3N", "MLAN1", "MLAN2", "MLBN1", "MLBN2"]
-PMOS = ["MB", "MT", "MTE", "MP1", "MP2", "MPD1", "MPD2", "MIBP",
-        "MSP1", "MSP2", "MD1P", "MD2P", "MD3P", "MLAP1", "MLAP2", "MLBP1", "MLBP2"]
-
+NMOS = ["MQ", "MQE", "MN1", "MN2", "MND1", "MND2", "MC", "MH", "MIBN", "MKN", "MEN",
+        "MD1N1", "MD1N2", "MD2N", "MD3N1", "MD3N2", "MD4N", "MSN1", "MSN2",
+        "MLAN1", "MLAN2", "MLBN1", "MLBN2"]
+PMOS = ["MB", "MT", "MTE", "MP1", "MP2", "MPD1", "MPD2", "MIBP", "MKP", "MEP",
+        "MD1P1", "MD1P2", "MD2P", "MD3P1", "MD3P2", "MD4P", "MSP1", "MSP2",
+        "MLAP1", "MLAP2", "MLBP1", "MLBP2"]
 
 @pytest.fixture
 def sky130():
@@ -64,3 +65,20 @@ def test_supply_bench(sky130, tmp_path):
     assert any(line.split()[-1:] == ["spad_frontend"] for line in lines if line.startswith("X"))
     directives = [line.split()[0].lower() for line in lines if line.startswith(".")]
     assert ".include" not in directives and ".lib" not in directives
+
+
+def gates_on(text, net):
+    """Instance names, without the kit's prefix, whose gate is the net."""
+    return sorted(words[0][1:] for words in (line.split() for line in text.splitlines())
+                  if words and words[0].startswith("X") and words[2] == net)
+
+
+def test_skewed_gate_is_the_only_reader_of_out(sky130):
+    assert gates_on(netlist.render(FRONTEND, sky130), "OUT") == ["MKN", "MKP"]
+
+
+def test_clk_holds_the_delay_chain_at_both_ends(sky130):
+    text = netlist.render(FRONTEND, sky130)
+    assert gates_on(text, "CLK") == ["MD1N2", "MD1P2", "MD3N2", "MD3P2", "MLBN1", "MLBP1"]
+    assert gates_on(text, "OUT_B") == ["MD1N1", "MD1P1", "MEN", "MEP"]
+    assert gates_on(text, "EDGE") == ["MSN1", "MSP1"]

@@ -1,7 +1,6 @@
 """First-cut device sizes of the front end in nanometres, each as (kind, finger width, length, fingers).
 
-In schematic runs the SKY130 first cut fires once and clears on reset at all seven corners,
-but it misses the delay row. The sizing study replaces it.
+They miss the delay row on the extracted tile, and the sizing study replaces them.
 """
 
 from bobfront.kits import KitError
@@ -23,20 +22,29 @@ FIRST_CUT = {
         "MN1": ("nmos", 420, 500, 2),
         "MN2": ("nmos", 420, 500, 2),
         "MND": ("nmos", 420, 500, 1),
-        # output clamp
+        # output clamp and hysteresis
         "MC": ("nmos", 420, 150, 1),
+        "MH": ("nmos", 420, 500, 2),
         # blank inverter
         "MIBP": ("pmos", 420, 150, 1),
         "MIBN": ("nmos", 420, 150, 1),
-        # edge pulser: skewed NAND2 and three inverters
-        "MSP": ("pmos", 420, 150, 1),
-        "MSN": ("nmos", 1000, 150, 1),
+        # skewed gate and the edge inverter
+        "MKP": ("pmos", 420, 150, 1),
+        "MKN": ("nmos", 700, 150, 1),
+        "MEP": ("pmos", 420, 150, 1),
+        "MEN": ("nmos", 420, 150, 1),
+        # delay chain: NAND2, inverter, NAND2, inverter
         "MD1P": ("pmos", 420, 150, 1),
-        "MD1N": ("nmos", 700, 150, 1),
+        "MD1N": ("nmos", 420, 150, 1),
         "MD2P": ("pmos", 420, 700, 1),
         "MD2N": ("nmos", 420, 700, 1),
-        "MD3P": ("pmos", 420, 700, 1),
-        "MD3N": ("nmos", 420, 700, 1),
+        "MD3P": ("pmos", 420, 150, 1),
+        "MD3N": ("nmos", 420, 150, 1),
+        "MD4P": ("pmos", 420, 700, 1),
+        "MD4N": ("nmos", 420, 700, 1),
+        # edge pulser NAND2
+        "MSP": ("pmos", 420, 150, 1),
+        "MSN": ("nmos", 1000, 150, 1),
         # latch: START = NAND(SET_B, START_B), START_B = NAND(CLK, START)
         "MLAP": ("pmos", 840, 150, 1),
         "MLAN": ("nmos", 840, 150, 1),

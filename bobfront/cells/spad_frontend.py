@@ -37,18 +37,24 @@ class Gate:
 LOGIC = [
     Gate("blank_inv", [("MIBP", "BLANK")], [("MIBN", "BLANK")], ["VDD", "BLANK_B"], ["VSS", "BLANK_B"],
          ["BLANK"], "BLANK_B", "MIBP", "MIBN"),
-    Gate("delay1", [("MD1P", "OUT")], [("MD1N", "OUT")], ["VDD", "D1"], ["VSS", "D1"],
-         ["OUT"], "D1", "MD1P", "MD1N"),
-    Gate("delay2", [("MD2P", "D1")], [("MD2N", "D1")], ["VDD", "D2"], ["VSS", "D2"],
-         ["D1"], "D2", "MD2P", "MD2N"),
-    Gate("delay3", [("MD3P", "D2")], [("MD3N", "D2")], ["VDD", "DLY_B"], ["VSS", "DLY_B"],
-         ["D2"], "DLY_B", "MD3P", "MD3N"),
-    Gate("pulser", [("MSP1", "OUT"), ("MSP2", "DLY_B")], [("MSN1", "OUT"), ("MSN2", "DLY_B")],
-         ["SET_B", "VDD", "SET_B"], ["SET_B", "SX", "VSS"], ["DLY_B", "OUT"], "SET_B", "MSP", "MSN"),
+    Gate("edge_inv", [("MEP", "OUT_B")], [("MEN", "OUT_B")], ["VDD", "EDGE"], ["VSS", "EDGE"],
+         ["OUT_B"], "EDGE", "MEP", "MEN"),
+    Gate("pulser", [("MSP1", "EDGE"), ("MSP2", "DLY_B")], [("MSN1", "EDGE"), ("MSN2", "DLY_B")],
+         ["SET_B", "VDD", "SET_B"], ["SET_B", "SX", "VSS"], ["DLY_B", "EDGE"], "SET_B", "MSP", "MSN"),
     Gate("latch_set", [("MLAP1", "SET_B"), ("MLAP2", "START_B")], [("MLAN1", "SET_B"), ("MLAN2", "START_B")],
          ["START", "VDD", "START"], ["START", "AX", "VSS"], ["SET_B", "START_B"], "START", "MLAP", "MLAN"),
     Gate("latch_reset", [("MLBP1", "CLK"), ("MLBP2", "START")], [("MLBN1", "CLK"), ("MLBN2", "START")],
          ["START_B", "VDD", "START_B"], ["START_B", "BX", "VSS"], ["START", "CLK"], "START_B", "MLBP", "MLBN"),
+    Gate("skewed", [("MKP", "OUT")], [("MKN", "OUT")], ["VDD", "OUT_B"], ["VSS", "OUT_B"],
+         ["OUT"], "OUT_B", "MKP", "MKN"),
+    Gate("delay1", [("MD1P1", "OUT_B"), ("MD1P2", "CLK")], [("MD1N1", "OUT_B"), ("MD1N2", "CLK")],
+         ["D1", "VDD", "D1"], ["D1", "D1X", "VSS"], ["OUT_B", "CLK"], "D1", "MD1P", "MD1N"),
+    Gate("delay2", [("MD2P", "D1")], [("MD2N", "D1")], ["VDD", "D2"], ["VSS", "D2"],
+         ["D1"], "D2", "MD2P", "MD2N"),
+    Gate("delay3", [("MD3P1", "D2"), ("MD3P2", "CLK")], [("MD3N1", "D2"), ("MD3N2", "CLK")],
+         ["D3", "VDD", "D3"], ["D3", "D3X", "VSS"], ["D2", "CLK"], "D3", "MD3P", "MD3N"),
+    Gate("delay4", [("MD4P", "D3")], [("MD4N", "D3")], ["VDD", "DLY_B"], ["VSS", "DLY_B"],
+         ["D3"], "DLY_B", "MD4P", "MD4N"),
 ]
 
 
@@ -90,8 +96,8 @@ class Tile:
         return self.rows[row].one_port(net)
 
 
-TIER_A = ("pulser", "latch_set", "latch_reset")
-TIER_B = ("blank_inv", "delay1", "delay2", "delay3")
+TIER_A = ("blank_inv", "edge_inv", "pulser", "latch_set", "latch_reset")
+TIER_B = ("skewed", "delay1", "delay2", "delay3", "delay4")
 
 
 def _logic_rows(kit: Kit, table: dict, gate: Gate, tier: str, base: int,
@@ -123,7 +129,12 @@ def _place_tier(tile, rows, x, columns, inputs, place_p, place_n) -> None:
     previous = None
     for i, (gate, prow, w_p, nrow, w_n) in enumerate(rows):
         if previous is not None:
-            x = columns[previous] + (340 if gate.levels[0] == previous else 790)
+            if gate.levels[0] == previous:
+                x = columns[previous] + 340
+            elif gate.levels[1:] == [previous]:
+                x = columns[previous] + 810
+            else:
+                x = columns[previous] + 790
         p = tile.add_row(f"{gate.name}_p", place_p(prow, w_p).moved(x, 0))
         n = tile.add_row(f"{gate.name}_n", place_n(nrow, w_n).moved(x, 0))
         for k, net in enumerate(gate.levels):
@@ -200,7 +211,15 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     # MC's source column lies under MQE's, so that both reach the rail in one
     x_mc = x_east + mqe.meta["strips_x"][1] - mc.meta["strips_x"][1]
     mc = tile.add_row("MC", _place(mc, x_mc, y_bottom, w_mc, flip=True))
-    ballast_top = max(_extent(row).y1 for row in (mq, mqe))
+
+    # hysteresis device right of the ballast, every finger's gate tied to the N1 strip beside it
+    kind, w_mh, l_mh, fingers_mh = size("MH")
+    mh_strips = ["D2" if i % 2 == 0 else "N1" for i in range(fingers_mh + 1)]
+    mh = mos_row(kit, RowSpec("MH", kind, [Finger("MH", "N1")] * fingers_mh, mh_strips, w_mh, l_mh,
+                              reach={"D2": w_mh, "N1": w_mh + 800}, ties=list(range(fingers_mh))))
+    x_mh = _extent(mq).x1 + r["diff_space"] + 130
+    mh = tile.add_row("MH", mh.moved(x_mh, y_ballast))
+    ballast_top = max(_extent(row).y1 for row in (mq, mqe, mh))
 
     # pair well above the ballast row
     pair_box = pair.bbox({"diff_p", "poly", "r0"})
@@ -295,6 +314,7 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     right_edge = x_right + tw + r["nwell_enc_ntap"]
 
     _route(tile, kit, {"tw": tw, "channel": channel, "x_anode": x_anode, "top_edge": top_edge,
+                       "y_ballast": y_ballast,
                        "right_edge": right_edge, "columns": columns, "inputs": inputs, "x_right": x_right,
                        "x_vdd_drop": x_vdd_drop, "rail_center": rail_center})
 
@@ -412,79 +432,15 @@ def _route(tile: Tile, kit: Kit, at: dict) -> None:
     tier_a_high = min(port(f"{g}_p", net).y0 for g in TIER_A for net in _gate(g).levels)
     tier_b_low = max(port(f"{g}_n", net).y1 for g in TIER_B for net in _gate(g).levels)
     tier_b_high = min(port(f"{g}_p", net).y0 for g in TIER_B for net in _gate(g).levels)
-    x_pulser_out = inputs["OUT"][[g for g, _ in inputs["OUT"]].index("pulser")][1]
-    x_delay_out = inputs["OUT"][[g for g, _ in inputs["OUT"]].index("delay1")][1]
+    x_skewed_out = inputs["OUT"][0][1]
     x_blank = inputs["BLANK"][0][1]
-    x_clk = inputs["CLK"][0][1]
-    x_dly = inputs["DLY_B"][0][1]
+    x_clk = next(x for g, x in inputs["CLK"] if g == "latch_reset")
     x_start_b = inputs["START_B"][0][1]
-
-    # BLANK: MTE and the clamp, onto the blank inverter's input column
-    mte_blank = port("MTE", "BLANK")
-    y = centre_y(mte_blank)
-    cell.add(hwire("r2", int(mte_blank.cx), x_blank, y))
-    cell.add(*via(kit, "r1", "r2", int(mte_blank.cx), y))
-    cell.add(*via(kit, "r2", "r3", x_blank, y))
-    mc_blank = port("MC", "BLANK")
-    y = free_y("r2", int(mc_blank.cx), x_blank, tier_b_low, tier_b_high)
-    cell.add(vwire("r1", int(mc_blank.cx), centre_y(mc_blank), y))
-    link(int(mc_blank.cx), x_blank, y)
-    y = free_y("r2", x_blank, x_blank, tier_b_low, tier_b_high)
-    cell.add(*via(kit, "r1", "r3", x_blank, y))
-
-    # BLANK_B: from the blank inverter to MB and MQE down the channel
-    x_bb_out = columns["BLANK_B"]
-    y_bb = free_y("r2", x_blank_b, x_bb_out, tier_b_low, tier_b_high)
-    link(x_blank_b, x_bb_out, y_bb)
-    mb_bb = port("MB", "BLANK_B")
-    mqe_bb = port("MQE", "BLANK_B")
-    link(int(mb_bb.cx), x_blank_b, centre_y(mb_bb))
-    link(x_blank_b, int(mqe_bb.cx), centre_y(mqe_bb))
-    cell.add(vwire("r1", x_blank_b, min(y_bb, centre_y(mqe_bb)), centre_y(mb_bb)))
-
-    # OUT to the delay chain along the clamp's track, and to the pulser
-    t = track("MC", "OUT")
-    y = centre_y(t)
-    cell.add(Rect("r2", t.x0, t.y0, x_delay_out + 185, t.y1))
-    cell.add(*via(kit, "r1", "r2", x_delay_out, y))
-    cell.add(vwire("r1", x_delay_out, y, centre_y(port("delay1_n", "OUT"))))
-    y = free_y("r2", x_out, x_pulser_out, tier_a_low, tier_a_high)
-    link(x_out, x_pulser_out, y)
-    cell.add(vwire("r1", x_out, y_pair_out, y))
-
-    # DLY_B up from tier B to the pulser
     b_top = cell.meta["b_top"]
     a_bottom = cell.meta["a_bottom"]
-    y = free_y("r2", x_dly, columns["DLY_B"], b_top, a_bottom)
-    top = port("delay3_p", "DLY_B")
-    cell.add(vwire("r1", columns["DLY_B"], centre_y(top), y))
-    cell.add(vwire("r1", x_dly, y, centre_y(port("pulser_n", "DLY_B"))))
-    link(x_dly, columns["DLY_B"], y)
 
-    # latch feedback and START
-    y = free_y("r2", x_start_b, columns["START_B"], tier_a_low, tier_a_high)
-    link(x_start_b, columns["START_B"], y)
-    y_start = free_y("r2", columns["START"], right_edge, tier_a_low, tier_a_high)
-    cell.add(hwire("r2", columns["START"], right_edge, y_start))
-    cell.add(*via(kit, "r1", "r2", columns["START"], y_start))
-    cell.label("START", Rect("r2", right_edge - 300, y_start - 150, right_edge, y_start + 150), port=True)
-
-    # CLK onto the latch's reset input
-    y = free_y("r2", x_clk, x_clk, tier_a_low, tier_a_high)
-    cell.add(*via(kit, "r1", "r3", x_clk, y))
-
-    # bias and reference lines
-    for row, net in (("MT", "VBP"), ("pair", "VREF"), ("MQ", "VQ")):
-        p = port(row, net)
-        cell.add(*via(kit, "r1", "r3", int(p.cx), centre_y(p)))
-    lines = {"VBP": int(port("MT", "VBP").cx), "VREF": int(port("pair", "VREF").cx),
-             "VQ": int(port("MQ", "VQ").cx), "BLANK": x_blank, "CLK": x_clk}
-    for net, x in lines.items():
-        cell.add(vwire("r3", x, 0, top_edge))
-        cell.label(net, Rect("r3", x - 150, 0, x + 150, 300), port=True)
-        cell.label(net, Rect("r3", x - 150, top_edge - 300, x + 150, top_edge), port=True)
-
-    # tier A ground track onto the ring's east side, tier B supply track from the rail
+    # tier A ground track onto the ring's east side, tier B supply track from the rail, drawn
+    # first so that the links below keep clear of them
     x_ring_east = at["x_right"] + tw // 2
     vss = [port(f"{g}_n", "VSS") for g in TIER_A]
     y = centre_y(vss[0])
@@ -497,6 +453,90 @@ def _route(tile: Tile, kit: Kit, at: dict) -> None:
     rail = at["rail_center"]
     cell.add(vwire("r1", x_drop, y, rail))
     cell.add(*via(kit, "r0", "r2", x_drop, y))
+
+    # hysteresis device: N1 over to the channel, D2 along the ballast row to the chain
+    n1 = port("MH", "N1")
+    y = free_y("r2", int(n1.cx), x_n1, n1.y1 - 300, n1.y1)
+    link(int(n1.cx), x_n1, y)
+    d2 = sorted(tile.rows["MH"].ports["D2"], key=lambda q: q.x0)
+    y = free_y("r2", int(d2[0].cx), columns["D2"], d2[0].y0, d2[0].y1)
+    link(int(d2[0].cx), columns["D2"], y)
+    for stub in d2[1:]:
+        cell.add(*via(kit, "r1", "r2", int(stub.cx), y))
+
+    # BLANK: MTE and the clamp onto the line over the blank inverter's input
+    mte_blank = port("MTE", "BLANK")
+    y = centre_y(mte_blank)
+    cell.add(hwire("r2", int(mte_blank.cx), x_blank, y))
+    cell.add(*via(kit, "r1", "r2", int(mte_blank.cx), y))
+    cell.add(*via(kit, "r2", "r3", x_blank, y))
+    mc_blank = port("MC", "BLANK")
+    y = free_y("r2", int(mc_blank.cx), x_blank, tier_b_low, tier_b_high)
+    cell.add(vwire("r1", int(mc_blank.cx), centre_y(mc_blank), y))
+    cell.add(hwire("r2", int(mc_blank.cx), x_blank, y))
+    cell.add(*via(kit, "r1", "r2", int(mc_blank.cx), y))
+    cell.add(*via(kit, "r2", "r3", x_blank, y))
+    y = free_y("r2", x_blank, x_blank, tier_a_low, tier_a_high)
+    cell.add(*via(kit, "r1", "r3", x_blank, y))
+
+    # BLANK_B: from the blank inverter to MB and MQE down the channel
+    x_bb_out = columns["BLANK_B"]
+    y_bb = free_y("r2", x_blank_b, x_bb_out, tier_a_low, tier_a_high)
+    link(x_blank_b, x_bb_out, y_bb)
+    mb_bb = port("MB", "BLANK_B")
+    mqe_bb = port("MQE", "BLANK_B")
+    link(int(mb_bb.cx), x_blank_b, centre_y(mb_bb))
+    link(x_blank_b, int(mqe_bb.cx), centre_y(mqe_bb))
+    cell.add(vwire("r1", x_blank_b, min(y_bb, centre_y(mqe_bb)), max(y_bb, centre_y(mb_bb))))
+
+    # OUT to the skewed gate along the clamp's track
+    t = track("MC", "OUT")
+    y = centre_y(t)
+    cell.add(Rect("r2", t.x0, t.y0, x_skewed_out + 185, t.y1))
+    cell.add(*via(kit, "r1", "r2", x_skewed_out, y))
+    cell.add(vwire("r1", x_skewed_out, y, centre_y(port("skewed_n", "OUT"))))
+
+    def rise(net, source, target):
+        """From an output column of tier B up to an input strap of tier A."""
+        x_in = next(x for g, x in inputs[net] if g == target)
+        x_column = columns[net]
+        y = free_y("r2", x_in, x_column, b_top, a_bottom)
+        cell.add(vwire("r1", x_column, centre_y(port(f"{source}_p", net)), y))
+        cell.add(vwire("r1", x_in, y, centre_y(port(f"{target}_n", net))))
+        link(x_in, x_column, y)
+
+    # OUT_B to the edge inverter, DLY_B to the pulser
+    rise("OUT_B", "skewed", "edge_inv")
+    rise("DLY_B", "delay4", "pulser")
+
+    # latch feedback and START
+    y = free_y("r2", x_start_b, columns["START_B"], tier_a_low, tier_a_high)
+    link(x_start_b, columns["START_B"], y)
+    y_start = free_y("r2", columns["START"], right_edge, tier_a_low, tier_a_high)
+    cell.add(hwire("r2", columns["START"], right_edge, y_start))
+    cell.add(*via(kit, "r1", "r2", columns["START"], y_start))
+    cell.label("START", Rect("r2", right_edge - 300, y_start - 150, right_edge, y_start + 150), port=True)
+
+    # CLK onto the latch's reset input, and along tier B to the chain's two NAND gates
+    y = free_y("r2", x_clk, x_clk, tier_a_low, tier_a_high)
+    cell.add(*via(kit, "r1", "r3", x_clk, y))
+    x_chain = [x for g, x in inputs["CLK"] if g in TIER_B]
+    y = free_y("r2", min(x_chain), max(x_chain + [x_clk]), tier_b_low, tier_b_high)
+    cell.add(hwire("r2", min(x_chain), max(x_chain + [x_clk]), y))
+    for x in x_chain:
+        cell.add(*via(kit, "r1", "r2", x, y))
+    cell.add(*via(kit, "r2", "r3", x_clk, y))
+
+    # bias and reference lines
+    for row, net in (("MT", "VBP"), ("pair", "VREF"), ("MQ", "VQ")):
+        p = port(row, net)
+        cell.add(*via(kit, "r1", "r3", int(p.cx), centre_y(p)))
+    lines = {"VBP": int(port("MT", "VBP").cx), "VREF": int(port("pair", "VREF").cx),
+             "VQ": int(port("MQ", "VQ").cx), "BLANK": x_blank, "CLK": x_clk}
+    for net, x in lines.items():
+        cell.add(vwire("r3", x, 0, top_edge))
+        cell.label(net, Rect("r3", x - 150, 0, x + 150, 300), port=True)
+        cell.label(net, Rect("r3", x - 150, top_edge - 300, x + 150, top_edge), port=True)
 
     # supplies
     cell.label("VDD", Rect("r1", 600, rail - 100, 900, rail + 100), port=True)

@@ -8,7 +8,8 @@ ports and a manifest of its matched groups, and Magic writes the result as a cel
 
 The front end (`spad_frontend`) senses a SPAD's anode with a PMOS-input comparator, sets
 a NAND latch with a pulse on the comparator's rising edge, and holds START until the pixel
-clock clears it. One netlist template and one layout program serve SKY130 and SG13G2.
+clock clears it. The comparator has hysteresis, one skewed gate reads its output, and the
+pulser is held off while the clock is low. One netlist template and one layout program serve SKY130 and SG13G2.
 Release 0.1 builds it on SKY130 first.
 
 ## Running it
