@@ -90,9 +90,10 @@ last column says whether that test or run exists in the repository yet.
      - The whole .ci/run timed under ``taskset -c 0,1`` once per release. It
        must end within the 60-minute limit and is kept under 40 minutes.
      - Partly. The split of ``make build`` from ``make signoff`` is in place.
-       A clean clone ran .ci/run under ``taskset -c 0,1`` in 37 s with only
-       the supply bench written, so that time says nothing yet about the full
-       release. The timing of the release itself is still to come.
+       A clean clone of commit 80d05e0 ran .ci/run under ``taskset -c 0,1``
+       with an empty HOME in 4 min 20 s, of which the supply, recharge and
+       clk_low benches took 217 s. The timing of the full release is still to
+       come.
    * - R5
      - A plain 5T comparator cannot meet the delay and current rows together
        on SKY130.
