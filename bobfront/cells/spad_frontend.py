@@ -135,8 +135,8 @@ def _place_tier(tile, rows, x, columns, inputs, place_p, place_n) -> None:
                 x = columns[previous] + 810
             else:
                 x = columns[previous] + 790
-        p = tile.add_row(f"{gate.name}_p", place_p(prow, w_p).moved(x, 0))
-        n = tile.add_row(f"{gate.name}_n", place_n(nrow, w_n).moved(x, 0))
+        tile.add_row(f"{gate.name}_p", place_p(prow, w_p).moved(x, 0))
+        tile.add_row(f"{gate.name}_n", place_n(nrow, w_n).moved(x, 0))
         for k, net in enumerate(gate.levels):
             inputs.setdefault(net, []).append((gate.name, x - (340 if k == 0 else 810)))
         following = rows[i + 1][0] if i + 1 < len(rows) else None
