@@ -7,7 +7,7 @@ KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build signoff test setup clean
+.PHONY: all build signoff test setup clean mc
 
 all: build signoff
 
@@ -24,6 +24,11 @@ build: setup
 
 signoff:
 	$(foreach config,$(CONFIGS),signoff run $(config) &&) true
+
+# the trip bench over more mismatch samples at tt, into reports/
+SAMPLES ?= 200
+mc: build
+	$(PY) -m bobfront.montecarlo --kit sky130 --samples $(SAMPLES)
 
 test: setup
 	$(PY) -m pytest -q

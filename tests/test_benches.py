@@ -8,7 +8,7 @@ from bobfront import build
 from bobfront.netlist import ROOT
 
 CASES = ROOT / "tests/cases"
-BENCHES = ["recharge", "clk_low"]
+BENCHES = ["supply", "trip", "trip_dc", "delay", "noise", "blanked", "recharge", "clk_low"]
 DUT = "Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -35,8 +35,7 @@ def seconds(word):
 # bench form
 
 def test_every_bench_is_rendered_and_the_macros_are_not(decks):
-    assert {"recharge.spice", "clk_low.spice", "supply.spice"} <= set(decks)
-    assert not any(name.startswith("edges") for name in decks)
+    assert {f"{name}.spice" for name in BENCHES} == set(decks)
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -49,19 +48,64 @@ def test_bench_form(decks, name):
     assert directives.count(".control") == 1 and directives[-1] == ".end"
     assert lines.count(DUT) == 1
     assert "Cstart START 0 10f" in lines
-    assert ".nodeset v(START)=0" in lines
+    assert any(line.startswith(".nodeset v(START)=0") for line in lines)
     assert "Vdd VDD 0 {vdd}" in lines and "{vref}" in text
     assert "Vq VQ 0 1.08" in lines
 
 
-FIGURES = {"recharge": ["wrong_starts", "release_mv"], "clk_low": ["wrong_starts"]}
+FIGURES = {
+    "supply": ["active_ua"],
+    "trip": ["trip_mv"],
+    "trip_dc": ["trip_mv", "dc_mv", "ramp_minus_dc_mv"],
+    "delay": ["detect_ps", "comparator_ps", "latch_ps", "gate_mv"],
+    "noise": ["anode_mv", "gate_mv", "out_mv", "vn_in_mv", "vn_spectrum_mv", "vn_out_mv", "vn_spot_nv",
+              "vn_spot_ratio"],
+    "blanked": ["blanked_na"],
+    "recharge": ["wrong_starts", "release_mv"],
+    "clk_low": ["wrong_starts"],
+}
 
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_bench_prints_its_figures_on_one_thread(decks, name):
     control = control_lines(decks[f"{name}.spice"])
     assert control[0] == "set num_threads=1"
-    assert [line.split()[1] for line in control if line.split()[0] == "print"] == FIGURES[name]
+    printed = [word for line in control if line.split()[0] == "print" for word in line.split()[1:]]
+    assert printed == FIGURES[name]
+
+
+# stimuli of the bench table
+
+def pwl(text, source):
+    points = re.search(rf"^{source} \S+ \S+ PWL\(([^)]*)\)", text, re.M).group(1).split()
+    return [(seconds(time), value) for time, value in zip(points[::2], points[1::2])]
+
+
+@pytest.mark.parametrize("name, source", [("trip", "Vanode"), ("trip_dc", "Vramp")])
+def test_trip_ramp(decks, name, source):
+    text = decks[f"{name}.spice"]
+    points = pwl(text, source)
+    (fast_start, start), (slow_start, low), (stop, high) = [(t, float(v)) for t, v in points[1:]]
+    assert (start, low, high) == (0, 0.08, 0.3)
+    assert slow_start - fast_start == pytest.approx(10e-9)
+    assert (high - low) / (stop - slow_start) == pytest.approx(0.1e-3 / 1e-9)
+    assert "tran 0.1n 2215n 0 0.1n" in control_lines(text)
+    clock = pwl(text, "Vclk")
+    assert clock[1][0] < clock[3][0] < fast_start
+
+
+def test_delay_step(decks):
+    text = decks["delay.spice"]
+    points = pwl(text, "Vanode")
+    assert points[-1][1] == "{vstep}"
+    assert points[-1][0] - points[-2][0] == pytest.approx(20e-12)
+    assert pwl(text, "Vclk")[3][0] < points[-2][0]
+
+
+def test_noise_sweep(decks):
+    control = control_lines(decks["noise.spice"])
+    assert "noise v(xdut.out) Vanode dec 20 1k 1g" in control
+    assert not any(line.startswith("set sqrnoise") for line in control)
 
 
 def test_noise_steps_miss_every_pwl_corner(decks):

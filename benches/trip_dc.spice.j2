@@ -1,0 +1,30 @@
+{% extends "trip.spice.j2" %}
+{% block title %}* trip_dc: trip point of spad_frontend on {{ kit.name }} on the slow ramp against a DC search{% endblock %}
+
+{% block anode %}Vramp ANODE_RAMP 0 PWL(0 0 5n 0 15n 0.08 2215n 0.3)
+Vanode ANODE ANODE_RAMP DC 0{% endblock %}
+
+{% block more %}
+* a copy of the skewed gate on its own supply, swept for its threshold
+Vgate VDD_GATE 0 {vdd}
+Vgate_in GATE_IN 0 0
+{{ dev("MKPCOPY", "GATE_OUT", "GATE_IN", "VDD_GATE", "VDD_GATE", size="MKP") }}
+{{ dev("MKNCOPY", "GATE_OUT", "GATE_IN", "0", "0", size="MKN") }}
+
+* D2 high, the armed state, for the operating points of the search
+.nodeset v(xdut.d2)={vdd}
+{% endblock %}
+
+{% block before %}
+* DC: the anode level at which OUT reaches the skewed gate's threshold on the armed branch,
+* with the ramp at 0 V in every operating point
+{{ measure.input_for("gate_v", "Vgate_in", "GATE_OUT", "v(VDD_GATE) / 2", "0", "%g" | format(1.2 * kit.vdd), 24) }}
+{{ measure.input_for("dc_v", "Vanode", "xdut.out", "$gate_v", "0", "0.3", 24) }}
+alter Vanode dc = 0
+{% endblock %}
+
+{% block after %}
+let dc_mv = $dc_v * 1000
+let ramp_minus_dc_mv = trip_mv - dc_mv
+print dc_mv ramp_minus_dc_mv
+{% endblock %}

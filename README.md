@@ -20,13 +20,15 @@ On a machine with the tools below, from a fresh clone:
     make test    # the library's own tests
 
 `make build` renders the netlists and benches into `build/KIT` and draws the layouts,
-`make signoff` runs the sign-off on what was built, and `make` does both.
+`make signoff` runs the sign-off on what was built, and `make` does both. `make mc
+SAMPLES=N` (200 by default) runs the trip bench over N mismatch samples at tt and writes
+`reports/monte_carlo_trip_sky130.md` with its histogram.
 
 ## What it needs
 
 | tool | use |
 |---|---|
-| Python 3.9 or newer | the library; `make` installs it in `build/venv` with Jinja2, NumPy and pytest |
+| Python 3.11 or newer | the library; `make` installs it in `build/venv` with Jinja2, NumPy and pytest |
 | Magic | writes the layout, and extracts it for LVS |
 | netgen, ngspice, KLayout | LVS, simulation and DRC, run by `signoff` |
 | process kits under `PDK_ROOT` | sky130A and ihp-sg13g2 |
