@@ -18,12 +18,7 @@ Vanode ANODE 0 PWL(0 0 10n 0 10.02n {vstep})
 Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend
 Cstart START 0 10f
 
-* a copy of the skewed gate on its own supply, swept for the threshold at which the
-* comparator half of the delay ends
-Vgate VDD_GATE 0 {vdd}
-Vgate_in GATE_IN 0 0
-{{ dev("MKPCOPY", "GATE_OUT", "GATE_IN", "VDD_GATE", "VDD_GATE", size="MKP") }}
-{{ dev("MKNCOPY", "GATE_OUT", "GATE_IN", "0", "0", size="MKN") }}
+{% include "gate_copy.j2" %}
 
 * The latch is bistable, and without a nodeset the operating point can land on its
 * metastable point, where both NAND gates conduct. START low is the state after a reset.

@@ -16,11 +16,7 @@ Vanode ANODE 0 DC 0 AC 1
 Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend
 Cstart START 0 10f
 
-* a copy of the skewed gate on its own supply, swept for its threshold
-Vgate VDD_GATE 0 {vdd}
-Vgate_in GATE_IN 0 0
-{{ dev("MKPCOPY", "GATE_OUT", "GATE_IN", "VDD_GATE", "VDD_GATE", size="MKP") }}
-{{ dev("MKNCOPY", "GATE_OUT", "GATE_IN", "0", "0", size="MKN") }}
+{% include "gate_copy.j2" %}
 
 * The armed state, START low and D2 high so that MH is off. Near the trip point the
 * comparator is bistable, and its other branch, with MH on, has a far lower gain.

@@ -5,11 +5,7 @@
 Vanode ANODE ANODE_RAMP DC 0{% endblock %}
 
 {% block more %}
-* a copy of the skewed gate on its own supply, swept for its threshold
-Vgate VDD_GATE 0 {vdd}
-Vgate_in GATE_IN 0 0
-{{ dev("MKPCOPY", "GATE_OUT", "GATE_IN", "VDD_GATE", "VDD_GATE", size="MKP") }}
-{{ dev("MKNCOPY", "GATE_OUT", "GATE_IN", "0", "0", size="MKN") }}
+{% include "gate_copy.j2" %}
 
 * D2 high, the armed state, for the operating points of the search
 .nodeset v(xdut.d2)={vdd}
