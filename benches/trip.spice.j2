@@ -32,11 +32,12 @@ Cstart START 0 10f
 .control
 set num_threads=1
 {% block before %}{% endblock %}
-* The record ends once START is past half supply at every corner, or once the pulser's
-* delayed input has fallen after the trip without setting START, since nothing can set it
-* after that on this ramp.
+* The record ends once START is past half supply at every corner, or once the pulse is
+* over without setting START: DLY_B low, SET_B high again and the latch settled low, since
+* nothing can set START after that on this ramp. A run that stopped earlier, when DLY_B fell,
+* lost START in mismatch samples whose latch was still rising.
 stop when time > 5n when v(START) > {{ "%g" | format(0.6 * kit.vdd) }}
-stop when time > 5n when v(xdut.dly_b) < {{ "%g" | format(0.1 * kit.vdd) }}
+stop when time > 15n when v(xdut.dly_b) < {{ "%g" | format(0.1 * kit.vdd) }} when v(xdut.set_b) > {{ "%g" | format(0.8 * kit.vdd) }} when v(START) < {{ "%g" | format(0.1 * kit.vdd) }}
 tran 0.1n 2215n 0 0.1n
 
 let half_supply = vecmax(v(VDD)) / 2
