@@ -12,8 +12,8 @@ Vclk CLK 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
 Vref VREF 0 {vref}
 Vq VQ 0 {{ "%.2f" | format(0.6 * kit.vdd) }}
 
-* anode: to 80 mV in 10 ns, then 0.1 mV/ns up to 0.3 V. The slow part keeps the comparator's
-* lag under 1 mV.
+* anode: to 80 mV in 10 ns, then 0.1 mV/ns up to 0.3 V, slowly enough that START rises within
+* 2 mV of the DC trip point (the trip_dc bench measures the difference)
 {% block anode %}Vanode ANODE 0 PWL(0 0 5n 0 15n 0.08 2215n 0.3){% endblock %}
 
 Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend

@@ -58,8 +58,15 @@ last column says whether that test or run exists in the repository yet.
        template, must print 4.07 µV over 1 Hz to 1 MHz within 1%. The
        integrated figure must agree with density × √bandwidth within a factor
        of 2.
-     - Not written yet. Both checks are added with the benches of the trip,
-       delay, noise and blanked issue.
+     - Written. The noise macro in benches/measure.j2 stops the run when
+       sqrnoise is set and when inoise_total is more than 30% from our own
+       integral of the spectrum, and it holds the total to within a factor of
+       2 of the density at 10 MHz times √(1 GHz). tests/test_measure.py runs
+       1 kΩ and 4 kΩ resistors (4.07 µV for 1 kΩ within 1%), a deck with
+       sqrnoise set, and spectra just inside and just outside each limit. On
+       the front end, in the signoff run of commit 73048dd, the ratio lay
+       between 0.83 and 1.07 at five corners, and the bench refused its
+       figure at ss_hot and fs, where the ratio was 0.26 and 0.20 (R20).
    * - R3
      - A reset while the anode is above the trip point does not clear START.
      - Serious
@@ -90,10 +97,13 @@ last column says whether that test or run exists in the repository yet.
      - The whole .ci/run timed under ``taskset -c 0,1`` once per release. It
        must end within the 60-minute limit and is kept under 40 minutes.
      - Partly. The split of ``make build`` from ``make signoff`` is in place.
-       A clean clone of commit 80d05e0 ran .ci/run under ``taskset -c 0,1``
-       with an empty HOME in 4 min 20 s, of which the supply, recharge and
-       clk_low benches took 217 s. The timing of the full release is still to
-       come.
+       A clean clone of commit 73048dd, with the trip, delay, noise and
+       blanked benches and the trip row's 280 mismatch runs, ran .ci/run under
+       ``taskset -c 0,1`` with an empty HOME in 36 min 39 s, of which the spec
+       check took 2,139 s. The trip deck costs 9 to 15 s of CPU a run on the
+       netlist extracted with resistance, not the 0.1 s of the plan, which was
+       a schematic figure. SG13G2 will not fit beside it, so the CI time has
+       to be cut before that kit's configuration is added.
    * - R5
      - A plain 5T comparator cannot meet the delay and current rows together
        on SKY130.
@@ -145,8 +155,12 @@ last column says whether that test or run exists in the repository yet.
      - Half written. The pitch cut is the ring_pitch_cut fault of the SKY130
        configuration: the build completes and drc fails on licon.2, in a run
        of ``signoff run signoff/frontend_sky130.toml --only faults`` made
-       when it was added. The widened MP1 needs the trip bench, and is added
-       with it.
+       when it was added. The trip bench that the widened MP1 needs now runs
+       at every corner, and the fault itself is still to be written with the
+       other planted faults. The sigma of 15.3 mV that the bench measured at
+       tt, in the report "Trip point over mismatch on SKY130", is larger than
+       the review assumed, so the 60 to 100 mV shift must be checked against
+       it.
    * - R8
      - The 300 ns trip ramp reads the trip point high by the comparator's
        lag.
@@ -157,8 +171,14 @@ last column says whether that test or run exists in the repository yet.
        0.1 mV/ns.
      - The trip bench compared at one point with a DC sweep, which must agree
        within 2 mV.
-     - Not written yet. The comparison is added with the benches of the trip,
-       delay, noise and blanked issue.
+     - Written. The trip bench ramps to 80 mV in 10 ns and then at
+       0.1 mV/ns. The trip_dc bench runs the same ramp after a DC search for
+       the anode level at which OUT reaches the skewed gate's threshold on the
+       armed branch, by bisection over operating points, because a DC sweep
+       jumps to the branch with MH on once that branch exists. The row
+       trip_ramp_against_dc holds the difference within 2 mV at tt. In the
+       signoff run of commit 73048dd the ramp gave 132.05 mV and the search
+       130.53 mV, 1.53 mV apart.
    * - R9
      - Leakage of the blanking switch stops the anode from recovering at the
        longest dead time.
@@ -288,8 +308,12 @@ quoted in the rows.
      - Every speed figure is taken on the extracted netlist, and the fast
        nodes get a wiring budget in the floorplan.
      - The delay bench in signoff at every corner.
-     - Partly. The front end is extracted with wire resistance as well as
-       capacitance. The delay bench is still to come.
+     - Measured, not met. The delay bench runs at every corner on the
+       netlist extracted with resistance. In the signoff run of commit
+       73048dd the delay was 3.10 to 4.03 ns (worst at ss_hot). The
+       comparator half took 2.27 to 3.18 ns (ss_cold to ff_hot) and the skewed
+       gate, pulser and latch 0.60 to 1.45 ns (ff_hot to ss_cold). The fix
+       belongs to the comparator study.
    * - R16
      - Holding only the pulser's delayed input low makes a START at the CLK
        edge.
@@ -317,8 +341,67 @@ quoted in the rows.
      - The noise bench starts from the sweep point, prints its OUT level and
        fails when OUT is more than 10 mV from the skewed gate's threshold.
      - The noise bench, and a test with OUT forced 20 mV off.
-     - Not written yet. The tile now has hysteresis, so the bench must do
-       this from the start.
+     - Written. The noise bench finds the anode level by bisection over
+       operating points, each started from nodesets for the armed state
+       (START low and D2 high), and a sweep is not used, because on the tile
+       at tt a DC sweep jumped to the upper branch at 86 mV, which is the
+       lower trip point. The bench prints OUT and stops when it is more than
+       10 mV from the threshold. tests/test_measure.py checks that limit at 9
+       and 11 mV and runs a circuit whose output jumps 40 mV across the level,
+       so the search ends 20 mV away and the run must fail.
+
+Findings from the benches
+-------------------------
+
+The trip, delay, noise and blanked benches found two more problems when they
+first ran on the extracted tile. Both are left to the comparator study, which
+redraws this part of the circuit.
+
+.. list-table:: Findings of the first bench runs
+   :header-rows: 1
+   :widths: 4 14 7 25 20 17 13
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R19
+     - A slowly rising anode can trip the comparator without setting START.
+     - Serious
+     - The first gate of the delay chain (a NAND reading OUT_B) switches at a
+       higher OUT_B level than the edge inverter. When OUT rises slowly, the
+       chain starts first and DLY_B falls about when EDGE rises, so SET_B
+       makes only a runt. In the trip bench at tt, mismatch sample 18 tripped
+       the comparator at 90 mV and SET_B never fell below 1.51 V. 30 of the
+       280 mismatch runs in the signoff run of commit 73048dd never set
+       START (16 of 40 at ff_hot, 6 at ff_cold, 5 at fs, 2 at tt, 1 at sf
+       and none at ss_hot or ss_cold), and 17 of the 200 samples of the Monte
+       Carlo report at tt.
+     - The pulse must open before the chain can close it, for any slope of
+       OUT: either the chain reads a node that switches after EDGE, or the
+       edge inverter's threshold lies well above the chain's first gate at
+       every corner and in mismatch.
+     - The trip_point_mismatch row, 40 samples at every corner.
+     - Not fixed. The row is pending.
+   * - R20
+     - MH closes a slow loop at the trip point of the noise bench.
+     - Minor
+     - At ss_hot and fs, OUT_B at half supply leaves D1 and D2 half switched
+       (0.66 V and 1.20 V at ss_hot), and MH, with its gate and drain on N1,
+       leaks from D2 into N1. The gain from the anode to OUT then falls from
+       36 at 1 kHz with a pole near 10 kHz instead of near 10 MHz, and the
+       noise bench refuses the figure, whose total is 0.26 (ss_hot) and 0.20
+       (fs) times the 10 MHz density times √(1 GHz). With MH's gate tied to
+       VSS in a scratch copy of the extracted netlist at ss_hot, the gain is
+       flat to 10 MHz, the check holds and the figure is 2.27 mV.
+     - MH must be off with margin while OUT crosses the skewed gate's
+       threshold, for example by taking its source from a node that stays at
+       a full level until the decision.
+     - The noise bench at every corner, with its factor-of-2 check.
+     - Not fixed. The input_noise row is pending.
 
 Some parts of the plan were checked and kept unchanged, because no pass could
 show them failing. These are the active current (9.85 µA at tt in the first
