@@ -209,16 +209,21 @@ def checks(tmp_path, density, slope, total, fspot):
                total=f"{total:.12g}", fspot=f"{fspot:.12g}")
 
 
+def outcome(status, log, passes, message):
+    if passes:
+        assert status == 0, log
+    else:
+        assert status != 0, log
+        assert message in log
+
+
 @pytest.mark.parametrize("scale, passes", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
 def test_noise_total_against_its_spectrum(tmp_path, scale, passes):
     _, integral = synthetic(4e-9, 0)
     status, figures, log = checks(tmp_path, 4e-9, 0, scale * integral, 1e3)
+    outcome(status, log, passes, "more than 30% from the integrated spectrum")
     if passes:
-        assert status == 0, log
         assert figures["vn_integral"] == pytest.approx(integral, rel=1e-6)
-    else:
-        assert status != 0, log
-        assert "more than 30% from the integrated spectrum" in log
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.95, True), (2.05, False), (0.52, True), (0.48, False)])
@@ -226,12 +231,9 @@ def test_noise_total_against_the_spot_density(tmp_path, ratio, passes):
     _, integral = synthetic(4e-9, -1)
     fspot = ratio * 4e-9 * math.sqrt(1e6) / integral
     status, figures, log = checks(tmp_path, 4e-9, -1, integral, fspot)
+    outcome(status, log, passes, "times the density at")
     if passes:
-        assert status == 0, log
         assert figures["vn_spot_ratio"] == pytest.approx(ratio, rel=1e-3)
-    else:
-        assert status != 0, log
-        assert "times the density at" in log
 
 
 @pytest.mark.parametrize("fspot", [0.5, 2e6], ids=["below", "above"])
