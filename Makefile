@@ -19,8 +19,12 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
+# the views of every kit, then each kit's extracted wiring against its budget
 build: setup
 	$(foreach kit,$(KITS),$(PY) -m bobfront.build $(kit) &&) true
+	$(foreach kit,$(KITS),signoff extract signoff/frontend_$(kit).toml --to build/$(kit)/extracted && \
+	  $(PY) -m bobfront.checks.wiring --kit $(kit) --netlist build/$(kit)/extracted/spad_frontend.spice \
+	    --report build/$(kit)/wiring.md &&) true
 
 signoff:
 	$(foreach config,$(CONFIGS),signoff run $(config) &&) true

@@ -2,7 +2,7 @@
 
 * bias generator on its own supply
 Vbias VDD_BIAS 0 {vdd}
-{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MT") }}
+{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MBIAS") }}
 Iref VBP 0 10u
 
 * supply and controls: a reset with CLK low from 1 ns to 3 ns

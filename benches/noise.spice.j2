@@ -2,7 +2,7 @@
 
 * bias generator on its own supply
 Vbias VDD_BIAS 0 {vdd}
-{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MT") }}
+{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MBIAS") }}
 Iref VBP 0 10u
 
 * armed
@@ -18,9 +18,9 @@ Cstart START 0 10f
 
 {% include "gate_copy.j2" %}
 
-* The armed state, START low and D2 high so that MH is off. Near the trip point the
+* The armed state, START low and D1 high so that MH is off. Near the trip point the
 * comparator is bistable, and its other branch, with MH on, has a far lower gain.
-.nodeset v(START)=0 v(xdut.d2)={vdd}
+.nodeset v(START)=0 v(xdut.d1)={vdd}
 
 {% import "measure.j2" as measure -%}
 .control

@@ -2,7 +2,7 @@
 
 * bias generator on its own supply, so that its current is not counted
 Vbias VDD_BIAS 0 {vdd}
-{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MT") }}
+{{ dev("MASTER", "VBP", "VBP", "VDD_BIAS", "VDD_BIAS", size="MBIAS") }}
 Iref VBP 0 10u
 
 * armed, anode at rest through the ballast

@@ -7,8 +7,8 @@ Vanode ANODE ANODE_RAMP DC 0{% endblock %}
 {% block more %}
 {% include "gate_copy.j2" %}
 
-* D2 high, the armed state, for the operating points of the search
-.nodeset v(xdut.d2)={vdd}
+* D1 high, the armed state, for the operating points of the search
+.nodeset v(xdut.d1)={vdd}
 {% endblock %}
 
 {% block before %}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from bobfront.cells.sizes import sizes as first_cut
+from bobfront.cells.sizes import sizes
 from bobfront.kits import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,7 @@ def render(template: Path, kit: Kit, out: Path | None = None, **values) -> str:
     template = Path(template)
     if not template.is_file():
         raise TemplateError(f"template {template} is missing")
-    table = values.pop("sizes", None) or first_cut(kit.name)
+    table = values.pop("sizes", None) or sizes(kit.name)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template.parent)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 

@@ -1,4 +1,4 @@
-* spad_frontend: SPAD sensing front end on {{ kit.name }}, first-cut sizes (replaced by the sizing study)
+* spad_frontend: SPAD sensing front end on {{ kit.name }}, sizes from the sizing code
 .subckt spad_frontend ANODE VQ VREF VBP BLANK CLK START VDD VSS
 
 * ballast and blanking
@@ -25,10 +25,11 @@
 * output clamp while blanked
 {{ dev("MC", "OUT", "BLANK", "VSS", "VSS") }}
 
-* hysteresis: once OUT is high, D2 is low and MH shares the N1 diode current with MN1, so the
-* anode must fall below the trip point by the hysteresis before OUT is released. D2 is a full
-* logic level, where OUT_B sits up to 0.1 V above VSS at ff 85 C and would leave MH half off.
-{{ dev("MH", "N1", "N1", "D2", "VSS") }}
+* hysteresis: once EDGE is high, D1 is low and MH shares the N1 diode current with MN1, so the
+* anode must fall below the trip point by the hysteresis before OUT is released. D1 follows EDGE,
+* which switches below half supply, so the loop is still open while OUT sits at the skewed gate's
+* threshold.
+{{ dev("MH", "N1", "N1", "D1", "VSS") }}
 
 * blank inverter
 {{ dev("MIBP", "BLANK_B", "BLANK", "VDD", "VDD") }}
@@ -40,19 +41,15 @@
 {{ dev("MEP", "EDGE", "OUT_B", "VDD", "VDD") }}
 {{ dev("MEN", "EDGE", "OUT_B", "VSS", "VSS") }}
 
-* delay chain from OUT_B to DLY_B; while CLK is low D1 is held high and D3 high, so DLY_B is low
-{{ dev("MD1P1", "D1", "OUT_B", "VDD", "VDD", size="MD1P") }}
-{{ dev("MD1P2", "D1", "CLK", "VDD", "VDD", size="MD1P") }}
-{{ dev("MD1N1", "D1", "OUT_B", "D1X", "VSS", size="MD1N") }}
-{{ dev("MD1N2", "D1X", "CLK", "VSS", "VSS", size="MD1N") }}
-{{ dev("MD2P", "D2", "D1", "VDD", "VDD") }}
-{{ dev("MD2N", "D2", "D1", "VSS", "VSS") }}
-{{ dev("MD3P1", "D3", "D2", "VDD", "VDD", size="MD3P") }}
-{{ dev("MD3P2", "D3", "CLK", "VDD", "VDD", size="MD3P") }}
-{{ dev("MD3N1", "D3", "D2", "D3X", "VSS", size="MD3N") }}
-{{ dev("MD3N2", "D3X", "CLK", "VSS", "VSS", size="MD3N") }}
-{{ dev("MD4P", "DLY_B", "D3", "VDD", "VDD") }}
-{{ dev("MD4N", "DLY_B", "D3", "VSS", "VSS") }}
+* delay chain from EDGE to DLY_B; while CLK is low D2 is held high, so DLY_B is low
+{{ dev("MD1P", "D1", "EDGE", "VDD", "VDD") }}
+{{ dev("MD1N", "D1", "EDGE", "VSS", "VSS") }}
+{{ dev("MD2P1", "D2", "D1", "VDD", "VDD", size="MD2P") }}
+{{ dev("MD2P2", "D2", "CLK", "VDD", "VDD", size="MD2P") }}
+{{ dev("MD2N1", "D2", "D1", "D2X", "VSS", size="MD2N") }}
+{{ dev("MD2N2", "D2X", "CLK", "VSS", "VSS", size="MD2N") }}
+{{ dev("MD3P", "DLY_B", "D2", "VDD", "VDD") }}
+{{ dev("MD3N", "DLY_B", "D2", "VSS", "VSS") }}
 
 * edge pulser: SET_B = NAND(EDGE, DLY_B), low for the chain delay after OUT rises
 {{ dev("MSP1", "SET_B", "EDGE", "VDD", "VDD", size="MSP") }}

@@ -9,10 +9,10 @@ FRONTEND = ROOT / "netlists/spad_frontend.spice.j2"
 SUPPLY = ROOT / "benches/supply.spice.j2"
 
 NMOS = ["MQ", "MQE", "MN1", "MN2", "MND1", "MND2", "MC", "MH", "MIBN", "MKN", "MEN",
-        "MD1N1", "MD1N2", "MD2N", "MD3N1", "MD3N2", "MD4N", "MSN1", "MSN2",
+        "MD1N", "MD2N1", "MD2N2", "MD3N", "MSN1", "MSN2",
         "MLAN1", "MLAN2", "MLBN1", "MLBN2"]
 PMOS = ["MB", "MT", "MTE", "MP1", "MP2", "MPD1", "MPD2", "MIBP", "MKP", "MEP",
-        "MD1P1", "MD1P2", "MD2P", "MD3P1", "MD3P2", "MD4P", "MSP1", "MSP2",
+        "MD1P", "MD2P1", "MD2P2", "MD3P", "MSP1", "MSP2",
         "MLAP1", "MLAP2", "MLBP1", "MLBP2"]
 
 
@@ -73,8 +73,12 @@ def test_skewed_gate_is_the_only_reader_of_out(sky130):
     assert gates_on(netlist.render(FRONTEND, sky130), "OUT") == ["MKN", "MKP"]
 
 
-def test_clk_holds_the_delay_chain_at_both_ends(sky130):
+def test_clk_holds_the_delay_chain(sky130):
     text = netlist.render(FRONTEND, sky130)
-    assert gates_on(text, "CLK") == ["MD1N2", "MD1P2", "MD3N2", "MD3P2", "MLBN1", "MLBP1"]
-    assert gates_on(text, "OUT_B") == ["MD1N1", "MD1P1", "MEN", "MEP"]
-    assert gates_on(text, "EDGE") == ["MSN1", "MSP1"]
+    assert gates_on(text, "CLK") == ["MD2N2", "MD2P2", "MLBN1", "MLBP1"]
+
+
+def test_delay_chain_follows_the_edge_inverter(sky130):
+    text = netlist.render(FRONTEND, sky130)
+    assert gates_on(text, "OUT_B") == ["MEN", "MEP"]
+    assert gates_on(text, "EDGE") == ["MD1N", "MD1P", "MSN1", "MSP1"]

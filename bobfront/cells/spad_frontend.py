@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from bobfront.cells.sizes import sizes as first_cut
+from bobfront.cells.sizes import sizes
 from bobfront.geometry import Layout, Rect
 from bobfront.kits import Kit
 from bobfront.primitives.matched import common_centroid_pair, ratioed_mirror
@@ -47,14 +47,12 @@ LOGIC = [
          ["START_B", "VDD", "START_B"], ["START_B", "BX", "VSS"], ["START", "CLK"], "START_B", "MLBP", "MLBN"),
     Gate("skewed", [("MKP", "OUT")], [("MKN", "OUT")], ["VDD", "OUT_B"], ["VSS", "OUT_B"],
          ["OUT"], "OUT_B", "MKP", "MKN"),
-    Gate("delay1", [("MD1P1", "OUT_B"), ("MD1P2", "CLK")], [("MD1N1", "OUT_B"), ("MD1N2", "CLK")],
-         ["D1", "VDD", "D1"], ["D1", "D1X", "VSS"], ["OUT_B", "CLK"], "D1", "MD1P", "MD1N"),
-    Gate("delay2", [("MD2P", "D1")], [("MD2N", "D1")], ["VDD", "D2"], ["VSS", "D2"],
-         ["D1"], "D2", "MD2P", "MD2N"),
-    Gate("delay3", [("MD3P1", "D2"), ("MD3P2", "CLK")], [("MD3N1", "D2"), ("MD3N2", "CLK")],
-         ["D3", "VDD", "D3"], ["D3", "D3X", "VSS"], ["D2", "CLK"], "D3", "MD3P", "MD3N"),
-    Gate("delay4", [("MD4P", "D3")], [("MD4N", "D3")], ["VDD", "DLY_B"], ["VSS", "DLY_B"],
-         ["D3"], "DLY_B", "MD4P", "MD4N"),
+    Gate("delay1", [("MD1P", "EDGE")], [("MD1N", "EDGE")], ["VDD", "D1"], ["VSS", "D1"],
+         ["EDGE"], "D1", "MD1P", "MD1N"),
+    Gate("delay2", [("MD2P1", "D1"), ("MD2P2", "CLK")], [("MD2N1", "D1"), ("MD2N2", "CLK")],
+         ["D2", "VDD", "D2"], ["D2", "D2X", "VSS"], ["D1", "CLK"], "D2", "MD2P", "MD2N"),
+    Gate("delay3", [("MD3P", "D2")], [("MD3N", "D2")], ["VDD", "DLY_B"], ["VSS", "DLY_B"],
+         ["D2"], "DLY_B", "MD3P", "MD3N"),
 ]
 
 
@@ -97,7 +95,7 @@ class Tile:
 
 
 TIER_A = ("blank_inv", "edge_inv", "pulser", "latch_set", "latch_reset")
-TIER_B = ("skewed", "delay1", "delay2", "delay3", "delay4")
+TIER_B = ("skewed", "delay1", "delay2", "delay3")
 
 
 def _logic_rows(kit: Kit, table: dict, gate: Gate, tier: str, base: int,
@@ -124,8 +122,12 @@ def _logic_rows(kit: Kit, table: dict, gate: Gate, tier: str, base: int,
     return gate, prow, w_p, nrow, w_n
 
 
-def _place_tier(tile, rows, x, columns, inputs, place_p, place_n) -> None:
-    """Places gates left to right, each output on a column that the next gate's strap meets."""
+def _place_tier(tile, rows, x, columns, inputs, place_p, place_n, cross: int = 0) -> None:
+    """Places gates left to right, each output on a column that the next gate's strap meets.
+
+    A gate fed from the other tier stands a further `cross` to the right, so that its strap
+    misses the straps of the other tier's gates at the same x.
+    """
     previous = None
     for i, (gate, prow, w_p, nrow, w_n) in enumerate(rows):
         if previous is not None:
@@ -134,7 +136,7 @@ def _place_tier(tile, rows, x, columns, inputs, place_p, place_n) -> None:
             elif gate.levels[1:] == [previous]:
                 x = columns[previous] + 810
             else:
-                x = columns[previous] + 790
+                x = columns[previous] + 790 + cross
         tile.add_row(f"{gate.name}_p", place_p(prow, w_p).moved(x, 0))
         tile.add_row(f"{gate.name}_n", place_n(nrow, w_n).moved(x, 0))
         for k, net in enumerate(gate.levels):
@@ -150,7 +152,34 @@ def _extent(row: Layout, layers=("diff_n", "diff_p", "poly", "r0", "r1")) -> Rec
 
 
 def layout(kit: Kit, table: dict | None = None) -> Layout:
-    table = table or first_cut(kit.name)
+    """Draws the tile, moving the channel east until the rows beside it fit, and raising the
+    upper band in 100 nm steps until the links between the logic tiers fit."""
+    table = table or sizes(kit.name)
+    shift = 0
+    for _ in range(10):
+        try:
+            for lift in range(0, 2000, 100):
+                try:
+                    return _layout(kit, table, lift=lift, shift=shift)
+                except NoTrack as error:
+                    short = error
+            raise short
+        except Crowded as error:
+            shift += error.need
+    raise RuntimeError("the rows beside the channel do not fit")
+
+
+class NoTrack(RuntimeError):
+    pass
+
+
+class Crowded(RuntimeError):
+    def __init__(self, need: int):
+        super().__init__(f"{need} nm short beside the channel")
+        self.need = need
+
+
+def _layout(kit: Kit, table: dict, lift: int, shift: int) -> Layout:
     r = kit.rules
     tw = ring_width(kit)
     tile = Tile(kit)
@@ -177,7 +206,7 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     x_pair -= pair.bbox({"diff_p", "poly", "r0"}).x0
     x_anode = x_pair - 320
     pair_right = x_pair + pair.bbox({"diff_p", "poly", "r0"}).x1
-    channel = [pair_right + margin + tw + r["nwell_enc_ntap"] + 240 + k * (WIDTH["r1"] + r["r1_space"] + 40)
+    channel = [pair_right + margin + tw + r["nwell_enc_ntap"] + 240 + shift + k * (WIDTH["r1"] + r["r1_space"] + 40)
                for k in range(4)]
     x_tail, x_n1, x_out, x_blank_b = channel
     x_east = x_blank_b + 130 + r["r1_space"] + 200
@@ -191,6 +220,9 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
                             track_base=base_bottom)
     x_mirror = x_n1 - 320 - mirror.meta["right"]
     mirror = tile.add_row("mirror", _place(mirror, x_mirror, y_bottom, w_mn, flip=True))
+    short = x_ring + tw + margin - _extent(mirror).x0
+    if short > 0:
+        raise Crowded(short + (-short) % r["grid"])
 
     # clamp east of the channel, placed once the ballast switch above it is
     w_mc, w_mqe = size("MC")[1], size("MQE")[1]
@@ -214,11 +246,14 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
 
     # hysteresis device right of the ballast, every finger's gate tied to the N1 strip beside it
     kind, w_mh, l_mh, fingers_mh = size("MH")
-    mh_strips = ["D2" if i % 2 == 0 else "N1" for i in range(fingers_mh + 1)]
+    mh_strips = ["D1" if i % 2 == 0 else "N1" for i in range(fingers_mh + 1)]
     mh = mos_row(kit, RowSpec("MH", kind, [Finger("MH", "N1")] * fingers_mh, mh_strips, w_mh, l_mh,
-                              reach={"D2": w_mh, "N1": w_mh + 800}, ties=list(range(fingers_mh))))
+                              reach={"D1": w_mh, "N1": w_mh + 800}, ties=list(range(fingers_mh))))
     x_mh = _extent(mq).x1 + r["diff_space"] + 130
     mh = tile.add_row("MH", mh.moved(x_mh, y_ballast))
+    short = _extent(mh).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2)
+    if short > 0:
+        raise Crowded(short + (-short) % r["grid"])
     ballast_top = max(_extent(row).y1 for row in (mq, mqe, mh))
 
     # pair well above the ballast row
@@ -233,7 +268,7 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     pair_well_top = pair_inner.y1 + tw + r["nwell_enc_ntap"]
 
     # VDD well rows, aligned on their diffusion top
-    vdd_ring_inner_bottom = pair_well_top + r["nwell_space"] + r["nwell_enc_ntap"] + tw
+    vdd_ring_inner_bottom = pair_well_top + r["nwell_space"] + r["nwell_enc_ntap"] + tw + lift
     rail_above = 200 + 2 * pitch - 140 + 160 + r["r1_space"] + tw // 2
     w_mb, w_mt, w_mte = size("MB")[1], size("MT")[1], size("MTE")[1]
     mb, _ = _row(kit, table, "MB", [Finger("MB", "BLANK_B")], ["VDD", "ANODE"], "MB", [], ["BLANK_B"],
@@ -264,6 +299,10 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     x_mt = _extent(mb).x1 + gap - _extent(mt).x0
     mt = tile.add_row("MT", mt.moved(x_mt, y_top - w_mt))
     mte = tile.add_row("MTE", mte.moved(x_east, y_top - w_mte))
+    short = max(_extent(mt).x1 + gap - _extent(mte).x0,
+                _extent(mt).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2))
+    if short > 0:
+        raise Crowded(short + (-short) % r["grid"])
     east = max(_extent(row).x1 for row in (mte, mqe, mc))
     x_logic = east + gap + 810 + 130
 
@@ -284,7 +323,7 @@ def layout(kit: Kit, table: dict | None = None) -> Layout:
     y_b_p = b_n_top + 3 * pitch + b_p_depth - max(w for _, _, w, _, _ in rows_b)
     _place_tier(tile, rows_b, x_logic, columns, inputs,
                 lambda p, w: p.moved(0, y_b_p + 0),
-                lambda n, w: _place(n, 0, y_bottom, w, flip=True))
+                lambda n, w: _place(n, 0, y_bottom, w, flip=True), cross=470)
     b_top = max(_extent(tile.rows[f"{g.name}_p"], ("diff_p", "poly", "r0", "r1", "r2")).y1
                 for g, *_ in rows_b)
 
@@ -417,7 +456,7 @@ def _route(tile: Tile, kit: Kit, at: dict) -> None:
                          max(x0, x1) + pad + space, y + width // 2 + space + 20)
             if not any(probe.overlaps(q) for q in shapes):
                 return y
-        raise RuntimeError(f"no free {layer} track between {lo} and {hi} for x {x0}..{x1}")
+        raise NoTrack(f"no free {layer} track between {lo} and {hi} for x {x0}..{x1}")
 
     def link(x0, x1, y):
         """A second-layer wire between two first-layer points at one height."""
@@ -454,14 +493,14 @@ def _route(tile: Tile, kit: Kit, at: dict) -> None:
     cell.add(vwire("r1", x_drop, y, rail))
     cell.add(*via(kit, "r0", "r2", x_drop, y))
 
-    # hysteresis device: N1 over to the channel, D2 along the ballast row to the chain
+    # hysteresis device: N1 over to the channel, D1 along the ballast row to the chain
     n1 = port("MH", "N1")
     y = free_y("r2", int(n1.cx), x_n1, n1.y1 - 300, n1.y1)
     link(int(n1.cx), x_n1, y)
-    d2 = sorted(tile.rows["MH"].ports["D2"], key=lambda q: q.x0)
-    y = free_y("r2", int(d2[0].cx), columns["D2"], d2[0].y0, d2[0].y1)
-    link(int(d2[0].cx), columns["D2"], y)
-    for stub in d2[1:]:
+    d1 = sorted(tile.rows["MH"].ports["D1"], key=lambda q: q.x0)
+    y = free_y("r2", int(d1[0].cx), columns["D1"], d1[0].y0, d1[0].y1)
+    link(int(d1[0].cx), columns["D1"], y)
+    for stub in d1[1:]:
         cell.add(*via(kit, "r1", "r2", int(stub.cx), y))
 
     # BLANK: MTE and the clamp onto the line over the blank inverter's input
@@ -505,9 +544,19 @@ def _route(tile: Tile, kit: Kit, at: dict) -> None:
         cell.add(vwire("r1", x_in, y, centre_y(port(f"{target}_n", net))))
         link(x_in, x_column, y)
 
-    # OUT_B to the edge inverter, DLY_B to the pulser
+    def fall(net, source, target):
+        """From an output column of tier A down to an input strap of tier B."""
+        x_in = next(x for g, x in inputs[net] if g == target)
+        x_column = columns[net]
+        y = free_y("r2", x_in, x_column, b_top, a_bottom)
+        cell.add(vwire("r1", x_column, y, centre_y(port(f"{source}_n", net))))
+        cell.add(vwire("r1", x_in, centre_y(port(f"{target}_p", net)), y))
+        link(x_in, x_column, y)
+
+    # OUT_B to the edge inverter, EDGE back to the chain, DLY_B to the pulser
     rise("OUT_B", "skewed", "edge_inv")
-    rise("DLY_B", "delay4", "pulser")
+    fall("EDGE", "edge_inv", "delay1")
+    rise("DLY_B", "delay3", "pulser")
 
     # latch feedback and START
     y = free_y("r2", x_start_b, columns["START_B"], tier_a_low, tier_a_high)
