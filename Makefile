@@ -7,7 +7,7 @@ KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build signoff test setup clean mc
+.PHONY: all build signoff test setup clean mc study
 
 all: build signoff
 
@@ -33,6 +33,10 @@ signoff:
 SAMPLES ?= 200
 mc: build
 	$(PY) -m bobfront.montecarlo --kit sky130 --samples $(SAMPLES)
+
+# the comparator candidates on both kits, with the extracted tile's wiring, into reports/
+study: build
+	$(PY) -m bobfront.sizing.study --kits sky130 sg13g2
 
 test: setup
 	$(PY) -m pytest -q

@@ -18,9 +18,12 @@ Cstart START 0 10f
 
 {% include "gate_copy.j2" %}
 
-* The armed state, START low and D1 high so that MH is off. Near the trip point the
-* comparator is bistable, and its other branch, with MH on, has a far lower gain.
-.nodeset v(START)=0 v(xdut.d1)={vdd}
+* The armed state of every logic node, with D1 high so that MH is off. Near the trip point
+* the comparator is bistable, and its other branch, with MH on, has a far lower gain. With
+* START and D1 alone the search at ff_cold fell back to gmin stepping, which ignores
+* nodesets, and landed on the other branch.
+.nodeset v(START)=0 v(xdut.start_b)={vdd} v(xdut.out_b)={vdd} v(xdut.edge)=0 v(xdut.d1)={vdd} v(xdut.d2)=0
++ v(xdut.dly_b)={vdd} v(xdut.set_b)={vdd}
 
 {% import "measure.j2" as measure -%}
 .control

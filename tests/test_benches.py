@@ -8,7 +8,7 @@ from bobfront import build
 from bobfront.netlist import ROOT
 
 CASES = ROOT / "tests/cases"
-BENCHES = ["supply", "trip", "trip_dc", "delay", "noise", "blanked", "recharge", "clk_low"]
+BENCHES = ["supply", "trip", "trip_dc", "hysteresis", "delay", "noise", "blanked", "recharge", "clk_low"]
 DUT = "Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -57,6 +57,7 @@ FIGURES = {
     "supply": ["active_ua"],
     "trip": ["trip_mv"],
     "trip_dc": ["trip_mv", "dc_mv", "ramp_minus_dc_mv"],
+    "hysteresis": ["trip_up_mv", "release_mv", "hysteresis_mv"],
     "delay": ["detect_ps", "comparator_ps", "latch_ps", "gate_mv"],
     "noise": ["anode_mv", "gate_mv", "out_mv", "vn_in_mv", "vn_spectrum_mv", "vn_out_mv", "vn_spot_nv",
               "vn_spot_ratio"],
@@ -92,6 +93,15 @@ def test_trip_ramp(decks, name, source):
     assert "tran 0.1n 2215n 0 0.1n" in control_lines(text)
     clock = pwl(text, "Vclk")
     assert clock[1][0] < clock[3][0] < fast_start
+
+
+def test_hysteresis_ramp_goes_up_and_back_down_slowly(decks):
+    text = decks["hysteresis.spice"]
+    (start, low), (top_time, top), (end, bottom) = [(t, float(v)) for t, v in pwl(text, "Vanode")[2:]]
+    assert (low, top, bottom) == (0.08, 0.2, 0.05)
+    assert (top - low) / (top_time - start) == pytest.approx(0.1e-3 / 1e-9)
+    assert (top - bottom) / (end - top_time) == pytest.approx(0.1e-3 / 1e-9)
+    assert "tran 1n 2715n 0 1n" in control_lines(text)
 
 
 def test_delay_step(decks):

@@ -78,13 +78,36 @@ def change(data, kind, keys, value):
     ("nmos", ("flicker", "kf_v2_m2"), float("nan"), "not a positive number"),
     ("pmos", ("vth",), [], "no threshold voltages"),
     ("nmos", ("inversion", "table"), [[1e-9, 0.01, 25.0]], "not four numbers"),
-], ids=["missing", "string", "bool", "negative", "nan", "no_vth", "short_row"])
+    ("nmos", ("off", 0, "i_off_a_per_um"), None, "no i_off_a_per_um"),
+    ("pmos", ("off", 3, "i_off_a_per_um"), "4e-11", "not a positive number"),
+    ("nmos", ("off", 1, "i_off_a_per_um"), -1.3e-13, "not a positive number"),
+    ("pmos", ("off", 2, "i_off_a_per_um"), 0.0, "not a positive number"),
+    ("nmos", ("off", 2, "i_off_a_per_um"), float("nan"), "not a positive number"),
+    ("pmos", ("off", 1, "l_um"), None, "no l_um"),
+    ("nmos", ("off", 3, "vds_v"), -1.98, "not a positive number"),
+    ("pmos", ("off", 2, "temp_c"), "85", "not a number"),
+    ("nmos", ("off", 0, "process"), 1, "not a name"),
+    ("pmos", ("off",), [], "no off currents"),
+    ("nmos", ("off",), None, "no off currents"),
+], ids=["missing", "string", "bool", "negative", "nan", "no_vth", "short_row", "off_missing", "off_string",
+        "off_negative", "off_zero", "off_nan", "off_no_length", "off_negative_vds", "off_garbled_temperature",
+        "off_no_process", "off_empty", "no_off"])
 def test_a_bad_figure_is_refused(tmp_path, kind, keys, value, message):
     data = kitdata.load("sky130")
     change(data, kind, keys, value)
     (tmp_path / "sky130.json").write_text(json.dumps(data))
     with pytest.raises(kits.KitError, match=message):
         kitdata.load("sky130", tmp_path)
+
+
+def test_a_cold_corner_and_a_tiny_off_current_load(tmp_path):
+    data = kitdata.load("sky130")
+    change(data, "nmos", ("off", 0, "temp_c"), -40.0)
+    change(data, "pmos", ("off", 1, "i_off_a_per_um"), 1e-30)
+    (tmp_path / "sky130.json").write_text(json.dumps(data))
+    loaded = kitdata.load("sky130", tmp_path)
+    assert loaded["devices"]["nmos"]["off"][0]["temp_c"] == -40.0
+    assert loaded["devices"]["pmos"]["off"][1]["i_off_a_per_um"] == 1e-30
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -180,6 +203,8 @@ def test_the_model_sections():
     assert mismatch[-1] == f".include {PDK}/sky130A/libs.tech/combined/continuous/models_fet.spice"
     assert not any("models_bjt" in line or "corners/" in line for line in mismatch)
     assert any(line.endswith("continuous/parameters_fet_ss.spice") for line in characterise.model_lines("sky130", "ss"))
+    assert any(line.endswith("continuous/parameters_fet_ff.spice") for line in characterise.model_lines("sky130", "ff"))
+    assert characterise.model_lines("sg13g2", "ff")[0].endswith("cornerMOSlv.lib mos_ff")
     assert characterise.model_lines("sg13g2", "mismatch") == \
         [f".lib {PDK}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch"]
 
@@ -353,6 +378,14 @@ def test_pelgrom_needs_whole_pairs(count, message):
             characterise.pelgrom(values, values, 1.0, 1.0)
 
 
+def test_off_current_per_width():
+    assert characterise.off_current(3e-13, 1.5, "off") == pytest.approx(2e-13, rel=1e-12, abs=0)
+    assert characterise.off_current(1e-30, 1.0, "off") == 1e-30
+    for current in (0.0, -1e-30):
+        with pytest.raises(CharacteriseError, match="zero or flowing backwards"):
+            characterise.off_current(current, 1.0, "off")
+
+
 def test_capacitance_from_the_ac_current():
     assert characterise.capacitance(-2 * math.pi * 1e6 * 1e-15, 1e6, "drain") == pytest.approx(1e-15, rel=1e-9, abs=0)
     with pytest.raises(CharacteriseError, match="not a capacitance"):
@@ -410,6 +443,27 @@ def test_threshold_and_gm_over_id_of_the_sky130_pfet(tmp_path):
     assert values["id1"] == pytest.approx(characterise.VTH_CURRENT * width / length, rel=0.01, abs=0)
     assert values["id2"] == pytest.approx(density * width_over_length, rel=0.01, abs=0)
     assert gm_id == pytest.approx(values["gm2"] / values["id2"], rel=0.01)
+
+
+@pytest.mark.parametrize("kit_name, kind", [("sky130", "nmos"), ("sg13g2", "pmos")])
+def test_off_current_against_two_devices(tmp_path, kit_name, kind):
+    test_bench = bench(kit_name, kind)
+    vds = characterise.FAST_SUPPLY * test_bench.vdd
+    typical = characterise.off_run(test_bench, tmp_path / "tt", characterise.TYPICAL, test_bench.vdd)
+    fast = characterise.off_run(test_bench, tmp_path / "ff", characterise.FAST_HOT, vds)
+    assert [record["l_um"] for record in fast] == list(characterise.SETUPS[kit_name].lengths)
+    for cool, hot in zip(typical, fast):
+        assert hot["i_off_a_per_um"] > cool["i_off_a_per_um"]
+
+    # The models' leakage per um changes with W, so W = 2 um is two 1 um devices on one meter.
+    width, length = fast[0]["w_um"], fast[0]["l_um"]
+    body = [test_bench.rail(), test_bench.source("Vgs", "g", 0), test_bench.source("Vds", "dd", vds),
+            "Vmeter dd d dc 0", test_bench.device("1", "d", "g", width, length),
+            test_bench.device("2", "d", "g", width, length)]
+    log = characterise.simulate(kit_name, tmp_path / "op", *characterise.FAST_HOT, body,
+                                ["op", "let id = i(vmeter)", "print id"], characterise.OFF_OPTIONS)
+    current = characterise.read_values(log, ["id"])["id"] * (1 if kind == "nmos" else -1)
+    assert current == pytest.approx(2 * width * fast[0]["i_off_a_per_um"], rel=0.02, abs=0)
 
 
 def test_cox_of_the_sky130_nfet(tmp_path):

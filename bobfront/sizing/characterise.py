@@ -37,6 +37,8 @@ SWEEP_OPTIONS = "gmin=1e-15 abstol=1e-15 reltol=1e-5"
 
 TYPICAL = ("tt", 27.0)
 SLOW_COLD = ("ss", -40.0)
+FAST_HOT = ("ff", 85.0)
+FAST_SUPPLY = 1.1
 
 # sweeps of |Id| against |Vgs|, sizes in micrometres
 # The sg13g2 nfet passes 0.1 nA per square at Vgs = 0, so the sweeps start below it.
@@ -61,6 +63,12 @@ FLICKER_CURRENT = 2.5e-6
 FLICKER_FREQUENCY = 1e3
 WHITE_FREQUENCY = 100e6
 
+# off current at Vgs = 0
+# gmin sits across the drain junction, where the sweeps' 1e-15 S adds over 1 % to the sky130 nfet figure.
+OFF_WIDTH = 1.0
+OFF_GMIN = 1e-18
+OFF_OPTIONS = f"gmin={OFF_GMIN:g} abstol=1e-15 reltol=1e-5"
+
 # mismatch
 MISMATCH_SIZES = ((0.42, 0.5), (2.0, 0.5))
 MISMATCH_SAMPLES = 100
@@ -81,24 +89,24 @@ class Setup:
     library: str
     sections: dict
     internal: str
-    vth_lengths: tuple
+    lengths: tuple
     models: str
 
 
 SETUPS = {
     "sky130": Setup(
         library="sky130A/libs.tech/combined/sky130.lib.spice",
-        sections={"tt": "tt", "ss": "ss", "mismatch": "tt_mm"},
+        sections={"tt": "tt", "ss": "ss", "ff": "ff", "mismatch": "tt_mm"},
         internal="m",
-        vth_lengths=(0.15, 0.5),
-        models="sky130.lib.spice sections tt and ss (their FET cards), tt_mm for mismatch",
+        lengths=(0.15, 0.5),
+        models="sky130.lib.spice sections tt, ss and ff (their FET cards), tt_mm for mismatch",
     ),
     "sg13g2": Setup(
         library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-        sections={"tt": "mos_tt", "ss": "mos_ss", "mismatch": "mos_tt_mismatch"},
+        sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "mismatch": "mos_tt_mismatch"},
         internal="n",
-        vth_lengths=(0.13, 0.5),
-        models="cornerMOSlv.lib sections mos_tt and mos_ss, mos_tt_mismatch for mismatch",
+        lengths=(0.13, 0.5),
+        models="cornerMOSlv.lib sections mos_tt, mos_ss and mos_ff, mos_tt_mismatch for mismatch",
     ),
 }
 
@@ -382,6 +390,12 @@ def pelgrom(vth: list[float], beta: list[float], width: float, length: float) ->
             "a_vt_mv_um": sigma_vth * root_area, "a_beta_pct_um": sigma_beta * root_area}
 
 
+def off_current(current: float, width: float, what: str) -> float:
+    if current <= 0:
+        raise CharacteriseError(f"{what}: the drain current is {current:.4g} A, zero or flowing backwards")
+    return current / width
+
+
 def capacitance(imaginary: float, frequency: float, what: str) -> float:
     """The capacitance that draws the imaginary current of a 1 V AC source."""
     value = -imaginary / (2 * math.pi * frequency)
@@ -424,7 +438,7 @@ def flicker(frequency: np.ndarray, density: np.ndarray, width: float, length: fl
 def sweep_run(bench: Bench, folder: Path, corner: tuple) -> dict:
     """|Id| against |Vgs| at |Vds| = VDD/2 for the threshold devices and the inversion device."""
     setup = SETUPS[bench.kit.name]
-    sizes = [(VTH_WIDTH, length) for length in setup.vth_lengths] + [INVERSION_SIZE]
+    sizes = [(VTH_WIDTH, length) for length in setup.lengths] + [INVERSION_SIZE]
     body = [bench.rail(), bench.source("Vgs", "g", 0)]
     for k, (width, length) in enumerate(sizes, start=1):
         body += [bench.source(f"Vd{k}", f"d{k}", bench.vdd / 2), bench.device(f"{k}", f"d{k}", "g", width, length)]
@@ -433,6 +447,20 @@ def sweep_run(bench: Bench, folder: Path, corner: tuple) -> dict:
     simulate(bench.kit.name, folder, corner[0], corner[1], body, control, SWEEP_OPTIONS)
     table = read_table(folder / "sweep.dat", names)
     return {"vgs": table["scale"], "currents": [-table[name] for name in names], "sizes": sizes}
+
+
+def off_run(bench: Bench, folder: Path, corner: tuple, vds: float) -> list[dict]:
+    """|Id| per um of width at Vgs = 0 and |Vds| = vds, of W = OFF_WIDTH devices at the kit's two lengths."""
+    lengths = SETUPS[bench.kit.name].lengths
+    body = [bench.rail()]
+    for k, length in enumerate(lengths, start=1):
+        body += [bench.source(f"Vd{k}", f"d{k}", vds), bench.device(f"{k}", f"d{k}", "s", OFF_WIDTH, length)]
+    names = [f"id{k}" for k in range(1, len(lengths) + 1)]
+    control = ["op", *(f"let {name} = -i(vd{k})" for k, name in enumerate(names, start=1)), f"print {' '.join(names)}"]
+    values = read_values(simulate(bench.kit.name, folder, *corner, body, control, OFF_OPTIONS), names)
+    return [{"process": corner[0], "temp_c": corner[1], "vds_v": vds, "w_um": OFF_WIDTH, "l_um": length,
+             "i_off_a_per_um": off_current(values[name], OFF_WIDTH, f"off current at L = {length:g} um")}
+            for name, length in zip(names, lengths)]
 
 
 def cox_run(bench: Bench, folder: Path) -> float:
@@ -521,6 +549,8 @@ def characterise(kit_name: str, runs: Path, jobs: int = 2) -> dict:
             started[kind] = {
                 "tt": pool.submit(sweep_run, bench, runs / f"{kind}_sweep_tt", TYPICAL),
                 "ss": pool.submit(sweep_run, bench, runs / f"{kind}_sweep_ss", SLOW_COLD),
+                "off_tt": pool.submit(off_run, bench, runs / f"{kind}_off_tt", TYPICAL, kit.vdd),
+                "off_ff": pool.submit(off_run, bench, runs / f"{kind}_off_ff", FAST_HOT, FAST_SUPPLY * kit.vdd),
                 "cox": pool.submit(cox_run, bench, runs / f"{kind}_cox"),
                 "junction": pool.submit(junction_run, bench, runs / f"{kind}_junction"),
                 "mismatch": pool.submit(mismatch_run, bench, runs / f"{kind}_mismatch"),
@@ -544,6 +574,7 @@ def characterise(kit_name: str, runs: Path, jobs: int = 2) -> dict:
             devices[kind] = {
                 "model": bench.model,
                 "vth": points,
+                "off": figures["off_tt"] + figures["off_ff"],
                 "inversion": {"w_um": width, "l_um": length, "vds_v": kit.vdd / 2, **curve},
                 "cox_f_per_m2": figures["cox"],
                 "junction": figures["junction"],
@@ -563,11 +594,18 @@ def document(kit_name: str, devices: dict) -> dict:
         "ngspice": ngspice_version(),
         "models": f"{kit.pdk}, {setup.models}",
         "corner": {"process": TYPICAL[0], "temp_c": TYPICAL[1], "vdd_v": kit.vdd,
-                   "vth_also_at": {"process": SLOW_COLD[0], "temp_c": SLOW_COLD[1]}},
-        "units": "sizes in um, currents in A, gm/Id in 1/V, capacitances in F/m² and F/m, "
-                 "noise in V²/Hz, A_VT in mV·um, A_beta in %·um",
+                   "vth_also_at": {"process": SLOW_COLD[0], "temp_c": SLOW_COLD[1]},
+                   "off_also_at": {"process": FAST_HOT[0], "temp_c": FAST_HOT[1], "vdd_v": FAST_SUPPLY * kit.vdd}},
+        "units": "sizes in um, currents in A and off currents in A per um of width, gm/Id in 1/V, "
+                 "capacitances in F/m² and F/m, noise in V²/Hz, A_VT in mV·um, A_beta in %·um",
         "methods": {
             "vth": f"constant current, |Id| = {VTH_CURRENT * 1e9:g} nA × W/L at |Vds| = VDD/2 and Vsb = 0",
+            "off": f"|Id| / W at Vgs = 0, |Vds| = VDD and Vsb = 0, of W = {OFF_WIDTH:g} um devices at "
+                   f"L = {' and '.join(f'{length:g}' for length in setup.lengths)} um, by an operating point with "
+                   f"gmin = {OFF_GMIN:g} S. Id is the whole drain current, channel and drain junction alike. "
+                   f"At {TYPICAL[0]} and {TYPICAL[1]:g} °C, and at {FAST_HOT[0]} and {FAST_HOT[1]:g} °C "
+                   f"with VDD + {(FAST_SUPPLY - 1) * 100:.0f} %. The models' leakage per um changes with W, so the "
+                   f"figure holds at W = {OFF_WIDTH:g} um only",
             "inversion": "gm/Id = d ln|Id| / d|Vgs| of a DC sweep at |Vds| = VDD/2. Its peak is the weak-inversion "
                          "value and gives n = 1/(UT·gm/Id). I_spec per square is half the current density at which "
                          "gm/Id falls to half its peak (IC = 2 in the EKV charge model). Table columns are "

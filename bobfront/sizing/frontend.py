@@ -7,11 +7,11 @@ import math
 import sys
 import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from bobfront import kits
 from bobfront.cells.wiring_budget import BUDGETS
 from bobfront.kits import KitError
-from pathlib import Path
 from bobfront.sizing import kitdata
 
 BOLTZMANN = 1.380649e-23
@@ -20,7 +20,7 @@ CHARGE = 1.602176634e-19
 # bias generator outside the cell, as the benches model it
 REFERENCE_CURRENT = 10e-6
 
-# anode capacitance of the SPAD and its excess bias range
+# junction capacitance of the SPAD on the anode
 C_ANODE = 60e-15
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,6 +39,7 @@ class Floorplan:
     l_ballast: int
     l_blanking: int         # MB long enough to leak picoamps
     l_chain: int            # last chain inverter, sets the pulse width
+    l_follow: int           # pull-down of the chain's first inverter
     master: tuple           # the benches' bias master: finger width, length, fingers
     diffusion: int          # source or drain strip length, for the junction areas
 
@@ -46,20 +47,20 @@ class Floorplan:
 FLOORPLANS = {
     "sky130": Floorplan(grid=10, w_min=420, l_min=150, tail_finger=1600, pair_finger=2000,
                         load_finger=600, l_ballast=4000, l_blanking=350, l_chain=700,
-                        master=(2000, 1000, 2), diffusion=265),
+                        l_follow=500, master=(2000, 1000, 2), diffusion=265),
     "sg13g2": Floorplan(grid=10, w_min=300, l_min=130, tail_finger=1600, pair_finger=2000,
                         load_finger=600, l_ballast=4000, l_blanking=350, l_chain=700,
-                        master=(2000, 1000, 2), diffusion=230),
+                        l_follow=500, master=(2000, 1000, 2), diffusion=230),
 }
 
 # design choices of the hand analysis
 TAIL_SHARE = 0.8            # of the active-current row; the rest for mirror error and leakage
 PAIR_INVERSION = 3.5        # moderate: gm/Id against the gate capacitance on TAIL
 MARGIN_RUN = 0.035          # VREF raised by this much must still fire (design review R17)
-SYSTEMATIC = 0.002          # trip shift over corners at VREF, from the trip bench
+SYSTEMATIC = 0.004          # largest trip shift from VREF over corners, at ff_hot in the trip bench
 HYSTERESIS = 0.020          # ten times the noise row, well inside the trip window
 OVERDRIVE = 0.070           # a 0.2 V step against VREF at 130 mV
-SKEW = 5 / 3                # skewed gate's NMOS against its PMOS
+SKEW = 20 / 7               # skewed gate's NMOS against its PMOS
 GATE_SWING = 0.25           # OUT past the gate's threshold until the gate has switched
 DEAD_SHORT = 20e-9
 DEAD_LONG = 500e-9
@@ -152,6 +153,15 @@ def gamma(device: dict, temp_c: float = 27.0) -> float:
     return flicker["white_v2_per_hz"] * gm / (4 * BOLTZMANN * (temp_c + 273.15))
 
 
+def off_current(device: dict, process: str, length_nm: float) -> float:
+    """Off current per micrometre at the characterised length nearest to this one."""
+    records = [r for r in device["off"] if r["process"] == process]
+    if not records:
+        raise KitError(f"the kit data has no off current at process {process}")
+    nearest = min(records, key=lambda r: (abs(r["l_um"] * 1000 - length_nm), r["l_um"]))
+    return nearest["i_off_a_per_um"]
+
+
 def _gate(device: dict, w_nm: float, l_nm: float, fingers: int = 1) -> float:
     """Gate capacitance in saturation, two thirds of Cox W L."""
     return 2 / 3 * device["cox_f_per_m2"] * w_nm * l_nm * fingers * 1e-18
@@ -241,10 +251,12 @@ def size(kit_name: str) -> Sizing:
     table["MKN"] = ("nmos", w_kn, l_min, 1)
     table["MEP"] = ("pmos", w_min, l_min, 1)
     table["MEN"] = ("nmos", 2 * w_min, l_min, 1)
-    for name in ("MD1P", "MD2P"):
-        table[name] = ("pmos", w_min, l_min, 1)
-    for name in ("MD1N", "MD2N"):
-        table[name] = ("nmos", w_min, l_min, 1)
+    # The chain's first inverter pulls down weakly, so that a slowly rising EDGE passes the
+    # pulser's threshold well before the chain starts to close the pulse.
+    table["MD1P"] = ("pmos", w_min, l_min, 1)
+    table["MD1N"] = ("nmos", w_min, plan.l_follow, 1)
+    table["MD2P"] = ("pmos", w_min, l_min, 1)
+    table["MD2N"] = ("nmos", w_min, l_min, 1)
     table["MD3P"] = ("pmos", w_min, plan.l_chain, 1)
     table["MD3N"] = ("nmos", w_min, plan.l_chain, 1)
     table["MSP"] = ("pmos", w_min, l_min, 1)
@@ -305,15 +317,16 @@ def size(kit_name: str) -> Sizing:
     predicted["noise_mv"] = math.sqrt(power) * 1e3
     predicted["mirror_pole_mhz"] = f_mirror / 1e6
 
-    # blanked leakage at tt: every off device with the supply across it
-    off_n = [("MKN", w_kn, l_min), ("MD1N", w_min, l_min), ("MD3N", w_min, plan.l_chain),
-             ("MQE", 2 * w_min, l_min)]
-    off_p = [("MTE", w_tail, l_min), ("MIBP", w_min, l_min), ("MEP", w_min, l_min),
-             ("MD2P1", w_min, l_min), ("MD2P2", w_min, l_min), ("MLAP1", 2 * w_min, l_min),
-             ("MLAP2", 2 * w_min, l_min)]
-    leak = sum(density_at(nmos, 0.0) * w / l for _, w, l in off_n)
-    leak += sum(density_at(pmos, 0.0) * w / l for _, w, l in off_p)
-    predicted["blanked_tt_na"] = leak * 1e9
+    # blanked leakage: every off device with the supply across it (MKN, MD1N, MD3N, MQE; MIBP,
+    # MEP, the two pull-ups of D2 and of START). MTE is left out, because MP2 holds TAIL one
+    # threshold above VREF, so that MTE sees only part of the supply.
+    off_n = [(w_kn, l_min), (w_min, l_min), (w_min, plan.l_chain), (2 * w_min, l_min)]
+    off_p = [(w_min, l_min), (w_min, l_min), (w_min, l_min), (w_min, l_min),
+             (2 * w_min, l_min), (2 * w_min, l_min)]
+    for label, process in (("blanked_tt_na", "tt"), ("blanked_ff_hot_na", "ff")):
+        leak = sum(off_current(nmos, process, l) * w * 1e-3 for w, l in off_n)
+        leak += sum(off_current(pmos, process, l) * w * 1e-3 for w, l in off_p)
+        predicted[label] = leak * 1e9
 
     # ballast: the gate voltages that give the shortest and longest dead times, the anode
     # recharging an excess bias of 0.2 V through MQ

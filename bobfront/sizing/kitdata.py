@@ -62,6 +62,17 @@ def check(data, kit_name: str, path: Path) -> None:
         for point in points:
             for key in ("l_um", "w_um", "vth_v"):
                 figure(point, (key,), f"{path}: {kind} threshold", positive=True)
+        records = device.get("off")
+        if not isinstance(records, list) or not records:
+            raise KitError(f"{path}: {kind} has no off currents")
+        for record in records:
+            where = f"{path}: {kind} off current"
+            if not isinstance(figure(record, ("process",), where), str):
+                raise KitError(f"{where}: process = {record['process']!r} is not a name")
+            if not number(figure(record, ("temp_c",), where)):
+                raise KitError(f"{where}: temp_c = {record['temp_c']!r} is not a number")
+            for key in ("vds_v", "w_um", "l_um", "i_off_a_per_um"):
+                figure(record, (key,), where, positive=True)
         rows = figure(device, ("inversion", "table"), f"{path}: {kind}")
         if not rows:
             raise KitError(f"{path}: {kind} has an empty gm/Id table")

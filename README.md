@@ -19,8 +19,13 @@ On a machine with the tools below, from a fresh clone:
     make         # sets up the package, builds every view and signs them off
     make test    # the library's own tests
 
-`make build` renders the netlists and benches into `build/KIT` and draws the layouts,
-`make signoff` runs the sign-off on what was built, and `make` does both. `make mc
+`make build` renders the netlists and benches into `build/KIT`, draws the layouts,
+extracts them and checks the wiring of the fast nodes against their budgets
+(`build/KIT/wiring.md`). `make signoff` runs the sign-off on what was built, and `make`
+does both. Every device size comes from the hand-analysis sizing code, which
+`python -m bobfront.sizing.frontend --kit KIT` prints with its predictions, from kit data
+that `python -m bobfront.sizing.characterise --kit KIT` measures. `make study` runs the
+comparator candidates of the design study on both kits. `make mc
 SAMPLES=N` (200 by default) runs the trip bench over N mismatch samples at tt and writes
 `reports/monte_carlo_trip_sky130.md` with its histogram.
 
