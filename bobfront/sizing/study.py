@@ -37,7 +37,6 @@ BENCHES = ROOT / "benches"
 TILE = ROOT / "build/sky130/extracted/spad_frontend.spice"
 REPORT = ROOT / "reports/comparator_study.md"
 RUNS = Path("/tmp/bobfront_study")
-CORES = "5,6,7"
 SIGNOFF_OUT = Path("/tmp/study_signoff")
 SIGNOFF = ["signoff", "sim", "signoff/frontend_sky130.toml", "delay", "--corner", "tt", "--out", str(SIGNOFF_OUT)]
 
@@ -338,7 +337,8 @@ NOISE = """{% extends "study_base.j2" %}
 {% block more %}
 {% include "gate_copy.j2" %}
 {% endblock %}
-{% block nodesets %} v(xdut.d1)={vdd}{% endblock %}
+{% block nodesets %} v(xdut.start_b)={vdd} v(xdut.out_b)={vdd} v(xdut.edge)=0 v(xdut.d1)={vdd}
++ v(xdut.d2)=0 v(xdut.dly_b)={vdd} v(xdut.set_b)={vdd}{% endblock %}
 {% block control %}
 * current into VDD, armed with the anode at 0 V
 op
@@ -420,11 +420,10 @@ def deck(run: Run, cell: Candidate, point: Corner) -> str:
 
 
 def simulate(run: Run, text: str) -> str:
-    """Runs one deck in its own folder, on the study's cores, and returns its log; any error raises."""
+    """Runs one deck in its own folder and returns its log; any error raises."""
     ngspice = shutil.which("ngspice")
-    taskset = shutil.which("taskset")
-    if ngspice is None or taskset is None:
-        raise StudyError(f"{'ngspice' if ngspice is None else 'taskset'} is not on the PATH")
+    if ngspice is None:
+        raise StudyError("ngspice is not on the PATH")
     run.folder.mkdir(parents=True, exist_ok=True)
     for stale in run.folder.iterdir():
         if stale.is_file():
@@ -436,7 +435,7 @@ def simulate(run: Run, text: str) -> str:
     (run.folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (run.folder / "run.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder), PDK_ROOT=str(characterise.pdk_root()))
-    result = subprocess.run([taskset, "-c", CORES, ngspice, "-b", "run.sp"], cwd=run.folder, env=environment,
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=run.folder, env=environment,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (run.folder / "run.log").write_text(log)
@@ -544,10 +543,7 @@ def signoff_cross_check(folder: Path) -> float:
     command = shutil.which(SIGNOFF[0])
     if command is None:
         raise StudyError("signoff is not on the PATH")
-    taskset = shutil.which("taskset")
-    if taskset is None:
-        raise StudyError("taskset is not on the PATH")
-    result = subprocess.run([taskset, "-c", CORES, command, *SIGNOFF[1:]], cwd=ROOT, capture_output=True,
+    result = subprocess.run([command, *SIGNOFF[1:]], cwd=ROOT, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     folder.mkdir(parents=True, exist_ok=True)
