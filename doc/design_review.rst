@@ -40,9 +40,9 @@ last column says whether that test or run exists in the repository yet.
        print blanked.false_start = 0.
      - Not written yet. The front-end netlist template
        (netlists/spad_frontend.spice.j2) carries the edge-set latch, with
-       SET_B = NAND(EDGE, DLY_B) behind the skewed gate and a four-gate delay
-       chain that CLK low holds off, and a cross-coupled NAND latch reset by
-       CLK low. The clk_low bench of R12 leaves blanking with CLK low and
+       SET_B = NAND(EDGE, DLY_B) behind the skewed gate and a three-gate delay
+       chain from EDGE that CLK low holds off, and a cross-coupled NAND latch
+       reset by CLK low. The clk_low bench of R12 leaves blanking with CLK low and
        passes. The bench with the SPAD model is added with the functional
        benches.
    * - R2
@@ -120,7 +120,17 @@ last column says whether that test or run exists in the repository yet.
        trip, namely a regenerative output stage and an adaptive tail.
      - The delay bench at ss_cold on the schematic of each candidate, printing
        the comparator half and the latch half of the delay separately.
-     - Not written yet. The run is added with the comparator design study.
+     - Run, not met. ``python -m bobfront.sizing.study`` at commit bc4c5eb
+       ran a regenerative output stage and an adaptive tail beside the plain
+       comparator, on both kits at tt and ss_cold, with the extracted tile's
+       wiring on every net (report "Comparator candidates of the front end").
+       Both gained at most 17 ps, because their current flows only once
+       OUT_B moves, after most of the delay. At ss_cold on SKY130 the plain
+       comparator took 1679 ps and the gate, pulser and latch 1123 ps. The
+       sizing code's analysis, in the document "Comparator design study",
+       shows the row out of reach at 15 µA for any comparator that must swing
+       OUT to the skewed gate's threshold, and the study records the first of
+       the three attempts.
    * - R6
      - An avalanche may never set START.
      - Serious
@@ -157,10 +167,9 @@ last column says whether that test or run exists in the repository yet.
        of ``signoff run signoff/frontend_sky130.toml --only faults`` made
        when it was added. The trip bench that the widened MP1 needs now runs
        at every corner, and the fault itself is still to be written with the
-       other planted faults. The sigma of 15.3 mV that the bench measured at
-       tt, in the report "Trip point over mismatch on SKY130", is larger than
-       the review assumed, so the 60 to 100 mV shift must be checked against
-       it.
+       other planted faults. The resized front end has a sigma of 8.8 to 9.1 mV
+       over the 40 samples of each corner, so a shift of 60 to 100 mV stands
+       well clear of it.
    * - R8
      - The 300 ns trip ramp reads the trip point high by the comparator's
        lag.
@@ -177,8 +186,8 @@ last column says whether that test or run exists in the repository yet.
        armed branch, by bisection over operating points, because a DC sweep
        jumps to the branch with MH on once that branch exists. The row
        trip_ramp_against_dc holds the difference within 2 mV at tt. In the
-       signoff run of commit 73048dd the ramp gave 132.05 mV and the search
-       130.53 mV, 1.53 mV apart.
+       signoff run of commit c9c2a9f the ramp gave 130.26 mV and the search
+       128.93 mV, 1.32 mV apart.
    * - R9
      - Leakage of the blanking switch stops the anode from recovering at the
        longest dead time.
@@ -237,11 +246,11 @@ quoted in the rows.
        set START again at 355 and 412 ns, and a third gave a 0.58 V runt.
        At nominal the closest corner was ff_hot, with START reaching 0.29 V.
      - A skewed inverter is now the only reader of OUT, and the pulser and
-       the delay chain both take its output. MH, a device as large as MN1
-       with its source on D2, shares the N1 current once OUT is high, which
-       gives 38 to 50 mV of hysteresis at the seven corners (DC sweeps up and
-       down on the schematic). It stops conducting when D2 rises, so the
-       comparator always releases once the anode is below the lower trip
+       the delay chain takes EDGE, the edge inverter's output. MH, with its
+       source on the chain's first node D1, shares the N1 current once EDGE
+       is high, which gives 20.8 to 26.4 mV of hysteresis at the seven
+       corners in the hysteresis bench. It stops conducting when D1 rises, so the
+       comparator always releases once the anode is below the release
        point.
      - The recharge bench: START edges after the reset until the anode is at
        rest, with 1.5 mV rms of noise on VREF, plus a missing second
@@ -249,8 +258,8 @@ quoted in the rows.
        one_edge_on_recharge_mismatch over 8 samples at ff_hot, in
        signoff/frontend_sky130.toml.
      - Fixed. Both rows pass in ``signoff run signoff/frontend_sky130.toml``
-       on the redrawn tile, where the lower trip point (recharge.release_mv)
-       lies between 47 and 101 mV. The same benches run on the tile of
+       on commit c9c2a9f, where the release point (hysteresis.release_mv)
+       lies between 101 and 110 mV. The same benches run on the tile of
        838b8a2 (its release probe moved to its D1) failed
        one_edge_on_recharge at ff_hot and fs and the mismatch row in six of
        eight samples. The reset bench with the SPAD model is still to come
@@ -261,16 +270,15 @@ quoted in the rows.
      - While CLK is low START_B is high, so START is the inverse of SET_B. On
        the extracted tile at tt, BLANK falling at 10 ns with CLK held low gave
        a full START pulse at 12.8 ns.
-     - While CLK is low the chain's first gate (a NAND with CLK) holds its
-       output high and its third gate (also a NAND with CLK) holds DLY_B low,
-       so SET_B cannot fall. The pulser reads the edge inverter, which is not
-       gated, so no gate was added to the detection path beyond the skewed
+     - While CLK is low the chain's NAND with CLK holds D2 high, so DLY_B is
+       low and SET_B cannot fall. The pulser reads the edge inverter, which is
+       not gated, so no gate was added to the detection path beyond the skewed
        gate of R11.
      - The clk_low bench: START edges while CLK is low over the exit from
        blanking and over a photon on the armed anode, plus a missing
        detection afterwards. Row no_start_while_clk_low in
        signoff/frontend_sky130.toml.
-     - Fixed. The row passes on the redrawn tile at every corner. The tile of
+     - Fixed. The row passes at every corner on commit c9c2a9f. The tile of
        838b8a2 failed it at every corner in the same run as R11's. The
        blanked bench with the SPAD model is still to come.
    * - R13
@@ -286,7 +294,10 @@ quoted in the rows.
        again with VREF raised by 35 mV (R17), and the design must fire there.
      - The avalanche bench's margin run: avalanche.starts = 1.
      - Not built yet. The row one_start_per_avalanche is pending with this
-       rule in its reason. The speed it needs is the comparator study's.
+       rule in its reason. In the comparator study at commit bc4c5eb, an
+       avalanche-shaped pulse with VREF raised by 35 mV gave no START for any
+       candidate on either kit at tt and ss_cold. The speed it needs is that of
+       the delay row.
    * - R14
      - A comparator that sticks high passes every row.
      - Serious
@@ -309,11 +320,13 @@ quoted in the rows.
        nodes get a wiring budget in the floorplan.
      - The delay bench in signoff at every corner.
      - Measured, not met. The delay bench runs at every corner on the
-       netlist extracted with resistance. In the signoff run of commit
-       73048dd the delay was 3.10 to 4.03 ns (worst at ss_hot). The
-       comparator half took 2.27 to 3.18 ns (ss_cold to ff_hot) and the skewed
-       gate, pulser and latch 0.60 to 1.45 ns (ff_hot to ss_cold). The fix
-       belongs to the comparator study.
+       netlist extracted with resistance, the fast nodes have a wiring budget
+       that ``make build`` checks on the extraction, and the comparator study
+       judged its candidates with the extracted wiring. In the signoff run of
+       commit c9c2a9f the delay was 2.66 to 3.47 ns, worst at ss_hot, with
+       1.94 to 2.57 ns for the comparator and 0.60 to 1.36 ns for the skewed
+       gate, pulser and latch. The first tile gave 3.10 to 4.03 ns in the run
+       of 73048dd.
    * - R16
      - Holding only the pulser's delayed input low makes a START at the CLK
        edge.
@@ -323,7 +336,9 @@ quoted in the rows.
      - The chain's input is held high and its output low while CLK is low
        (the two NAND gates of R12).
      - The reset bench with photons around both CLK edges at tt and ss_cold.
-     - Not written yet. The circuit has the fix.
+     - Not written yet. The circuit has the fix: CLK low holds D2 high and
+       DLY_B low, and tests/test_netlist.py checks that CLK reaches the chain
+       only through that NAND.
    * - R17
      - The margin run at VREF + 50 mV cannot fire.
      - Serious
@@ -332,7 +347,10 @@ quoted in the rows.
      - The margin run raises VREF by 35 mV, and the nominal trip plus 3σ is
        held to 165 mV or less.
      - The avalanche bench's margin run.
-     - Not built yet.
+     - Not built yet. The sizing code sizes the pair and load so that three
+       sigma plus the largest systematic shift fits in 35 mV, and the trip row
+       of commit c9c2a9f gives a mean plus three sigma of at most 161.5 mV
+       (ff_hot).
    * - R18
      - The noise operating point is bistable once OUT has hysteresis.
      - Minor
@@ -342,8 +360,9 @@ quoted in the rows.
        fails when OUT is more than 10 mV from the skewed gate's threshold.
      - The noise bench, and a test with OUT forced 20 mV off.
      - Written. The noise bench finds the anode level by bisection over
-       operating points, each started from nodesets for the armed state
-       (START low and D2 high), and a sweep is not used, because on the tile
+       operating points, each started from nodesets for the armed state of
+       every logic node (START low, D1 high), and a sweep is not used,
+       because on the tile
        at tt a DC sweep jumped to the upper branch at 86 mV, which is the
        lower trip point. The bench prints OUT and stops when it is more than
        10 mV from the threshold. tests/test_measure.py checks that limit at 9
@@ -354,8 +373,8 @@ Findings from the benches
 -------------------------
 
 The trip, delay, noise and blanked benches found two more problems when they
-first ran on the extracted tile. Both are left to the comparator study, which
-redraws this part of the circuit.
+first ran on the extracted tile. The comparator study redrew this part of the
+circuit and fixed both.
 
 .. list-table:: Findings of the first bench runs
    :header-rows: 1
@@ -385,7 +404,11 @@ redraws this part of the circuit.
        edge inverter's threshold lies well above the chain's first gate at
        every corner and in mismatch.
      - The trip_point_mismatch row, 40 samples at every corner.
-     - Not fixed. The row is pending.
+     - Fixed. The chain reads EDGE, and its first inverter pulls down through
+       a 0.5 µm long device, so its threshold lies above the pulser's. With
+       the chain on EDGE alone, 3 of the 40 runs at ff_hot still made a runt
+       on SET_B, and the longer pull-down set START in all three. All 280 runs
+       set START in the signoff run of commit c9c2a9f.
    * - R20
      - MH closes a slow loop at the trip point of the noise bench.
      - Minor
@@ -401,7 +424,11 @@ redraws this part of the circuit.
        threshold, for example by taking its source from a node that stays at
        a full level until the decision.
      - The noise bench at every corner, with its factor-of-2 check.
-     - Not fixed. The input_noise row is pending.
+     - Fixed. MH's source is now D1, which follows EDGE, and the edge
+       inverter's threshold lies below half supply, so D1 stays high while OUT
+       sits at the skewed gate's threshold. The noise bench gives a figure at
+       every corner of the run of commit c9c2a9f, with the factor-of-2 check
+       holding. The input_noise row is still missed at the hot corners.
 
 Some parts of the plan were checked and kept unchanged, because no pass could
 show them failing. These are the active current (9.85 µA at tt in the first

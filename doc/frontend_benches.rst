@@ -6,8 +6,9 @@ rendered for each kit into ``build/KIT/benches`` by ``make build`` and run by
 ``signoff`` at every corner on the netlist it extracts with wire resistance.
 The decks feed the cell from ``{vdd}``, take the reference from ``{vref}`` and
 the step from ``{vstep}``, load START with 10 fF and hold VQ at 0.6 × VDD. The
-tail is biased by a diode-connected copy of MT fed with 10 µA on its own supply,
-so that its current is not counted. Each deck runs on one thread and prints its
+tail is biased by a diode-connected master (MBIAS of the sizing table) fed with
+10 µA on its own supply, so that its current is not counted. MT is 1.2 times
+the master's width, which gives the 12 µA tail. Each deck runs on one thread and prints its
 figures as ``name = number``.
 
 Benches
@@ -25,9 +26,14 @@ Benches
        0.1 mV/ns, 100 ps steps
      - ``trip_mv``, the anode level when START rises through half supply
    * - trip_dc
-     - a DC search, then the trip ramp
+     - the trip ramp, then a DC search
      - ``dc_mv``, the anode level at which OUT reaches the skewed gate's
        threshold on the armed branch, and ``ramp_minus_dc_mv``
+   * - hysteresis
+     - CLK high, the anode to 80 mV in 10 ns, up at 0.1 mV/ns to 200 mV and
+       back down at the same rate to 50 mV, 1 ns steps
+     - ``trip_up_mv`` and ``release_mv``, the anode levels at which OUT_B
+       crosses half supply on the way up and down, and ``hysteresis_mv``
    * - delay
      - CLK low from 1 to 3 ns, then an anode step from 0 to ``{vstep}`` in
        20 ps at 10 ns
@@ -68,7 +74,9 @@ Levels are found by bisection over separate operating points rather than by a
 DC sweep. Once OUT has hysteresis, a sweep of the anode on the extracted tile at
 tt jumped to the upper branch at 86 mV, the lower trip point, so it never
 reached the armed trip point. Each operating point starts from the deck's
-nodesets (START low, D2 high), which keep it on the armed branch. A sweep point
+nodesets, which put every logic node at its armed level (START low, D1 high,
+so that MH is off). With START and D1 alone, the search at ff_cold fell back
+to gmin stepping, which ignores nodesets, and landed on the upper branch. A sweep point
 also costs about 40 ms on the extracted netlist, against 60 ms for a whole
 operating point, so 24 bisection steps are far cheaper than a fine sweep.
 
@@ -89,7 +97,11 @@ first and lost START in four mismatch runs at ss_cold, where DLY_B is still low
 DLY_B falls (112 ps apart in sample 1 at tt). On the extracted
 netlist at tt KLU needs 8.6 s of CPU against 20.7 s for the default solver, for
 the same trip point to 0.01 mV. The recharge deck stops with "Timestep too
-small" under KLU, so KLU is kept out of the other decks.
+small" under KLU, so KLU is kept out of the other decks. trip_dc, which shares
+the trip deck, runs its DC search after the ramp and clears the ramp's stop
+conditions first. With the search first, on the tile of commit cb19f71, the
+ramp stopped with "Timestep too small" in one run and was still running after
+12 minutes of CPU in another.
 
 The checks have their own tests in ``tests/test_measure.py``. Crossings and
 delays are measured on sources with known edges and on a chain of three SKY130
@@ -101,7 +113,7 @@ and just outside each limit.
 Measured figures
 ----------------
 
-From ``signoff run signoff/frontend_sky130.toml`` on commit 73048dd, on the
+From ``signoff run signoff/frontend_sky130.toml`` on commit c9c2a9f, on the
 netlist extracted with resistance. The worst value over the seven corners is
 given with its corner.
 
@@ -115,40 +127,46 @@ given with its corner.
      - Status
    * - detection_delay
      - 500 ps at most
-     - 4032 ps at ss_hot (3105 ps at best)
+     - 3473 ps at ss_hot (2658 ps at best)
      - missed at every corner
    * - trip_point
      - 80 to 180 mV
-     - 129.8 to 135.6 mV
+     - 127.9 to 133.9 mV
      - met
    * - trip_point_mismatch
      - 80 to 180 mV, mean ± 3σ over 40 samples
-     - 30 of 280 runs set no START (R19), 16 of them at ff_hot; over the
-       others, mean ± 3σ lies between 82.3 (ss_hot) and 177.8 mV (ff_hot)
-     - not measured
+     - 101.2 (ss_hot) to 161.5 mV (ff_hot), every run sets START
+     - met
    * - input_noise
      - 1.5 mV at most
-     - 2.09 mV at ff_hot, 1.77 mV at tt; refused at ss_hot and fs (R20)
-     - missed
+     - 1.94 mV at ss_hot, 1.79 mV at ff_hot, 1.47 mV at tt
+     - missed at two corners
    * - active_current
      - 15 µA at most
-     - 9.94 µA at ff_hot
+     - 12.81 µA at ff_hot
      - met
    * - blanked_current
      - 200 nA at most
-     - 118.6 nA at ff_hot
+     - 111.9 nA at ff_hot
+     - met
+   * - hysteresis (ours)
+     - 15 mV at least
+     - 20.8 mV at ff_cold
+     - met
+   * - release_point (ours)
+     - 80 to 180 mV
+     - 101.1 mV at ss_hot
      - met
    * - trip_ramp_against_dc (ours)
      - within 2 mV, at tt
-     - 1.53 mV
+     - 1.32 mV
      - met
 
-At tt the delay splits into 2.74 ns for the comparator and 0.86 ns for the
-skewed gate, pulser and latch, at ss_cold into 2.27 and 1.45 ns, and at ff_hot
-into 3.18 and 0.60 ns. At 200
-samples at tt the trip point has a mean of 133.6 mV and a sigma of 15.3 mV, with
-17 samples that set no START, as the report "Trip point over mismatch on
-SKY130" gives them.
+At tt the delay splits into 2.27 ns for the comparator and 0.82 ns for the
+skewed gate, pulser and latch, at ss_cold into 1.94 and 1.36 ns, and at ff_hot
+into 2.57 and 0.60 ns. The report "Trip point over mismatch on SKY130" gives
+200 samples at tt: a mean of 128.9 mV and a sigma of 9.0 mV, and every sample
+sets START.
 
 Run time
 --------
@@ -179,6 +197,8 @@ start-up:
      - 31
    * - clk_low
      - 14
+   * - hysteresis
+     - 23 (commit c9c2a9f)
 
 The trip row's 280 mismatch runs take most of a whole run. On a clean clone of
 commit 73048dd, .ci/run took 36 min 39 s under ``taskset -c 0,1``, of which the
