@@ -179,6 +179,12 @@ class Crowded(RuntimeError):
         self.need = need
 
 
+def _room(short: int, grid: int) -> None:
+    """Asks for the channel to move east by a shortfall, rounded up to the grid."""
+    if short > 0:
+        raise Crowded(short + (-short) % grid)
+
+
 def _layout(kit: Kit, table: dict, lift: int, shift: int) -> Layout:
     r = kit.rules
     tw = ring_width(kit)
@@ -220,9 +226,7 @@ def _layout(kit: Kit, table: dict, lift: int, shift: int) -> Layout:
                             track_base=base_bottom)
     x_mirror = x_n1 - 320 - mirror.meta["right"]
     mirror = tile.add_row("mirror", _place(mirror, x_mirror, y_bottom, w_mn, flip=True))
-    short = x_ring + tw + margin - _extent(mirror).x0
-    if short > 0:
-        raise Crowded(short + (-short) % r["grid"])
+    _room(x_ring + tw + margin - _extent(mirror).x0, r["grid"])
 
     # clamp east of the channel, placed once the ballast switch above it is
     w_mc, w_mqe = size("MC")[1], size("MQE")[1]
@@ -251,9 +255,7 @@ def _layout(kit: Kit, table: dict, lift: int, shift: int) -> Layout:
                               reach={"D1": w_mh, "N1": w_mh + 800}, ties=list(range(fingers_mh))))
     x_mh = _extent(mq).x1 + r["diff_space"] + 130
     mh = tile.add_row("MH", mh.moved(x_mh, y_ballast))
-    short = _extent(mh).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2)
-    if short > 0:
-        raise Crowded(short + (-short) % r["grid"])
+    _room(_extent(mh).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2), r["grid"])
     ballast_top = max(_extent(row).y1 for row in (mq, mqe, mh))
 
     # pair well above the ballast row
@@ -299,10 +301,8 @@ def _layout(kit: Kit, table: dict, lift: int, shift: int) -> Layout:
     x_mt = _extent(mb).x1 + gap - _extent(mt).x0
     mt = tile.add_row("MT", mt.moved(x_mt, y_top - w_mt))
     mte = tile.add_row("MTE", mte.moved(x_east, y_top - w_mte))
-    short = max(_extent(mt).x1 + gap - _extent(mte).x0,
-                _extent(mt).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2))
-    if short > 0:
-        raise Crowded(short + (-short) % r["grid"])
+    _room(max(_extent(mt).x1 + gap - _extent(mte).x0,
+              _extent(mt).x1 + r["r1_space"] + 40 - (x_tail - WIDTH["r1"] // 2)), r["grid"])
     east = max(_extent(row).x1 for row in (mte, mqe, mc))
     x_logic = east + gap + 810 + 130
 
