@@ -58,9 +58,9 @@ delay bench on the schematic at tt:
 With these numbers the code predicts 2.01 ns for the comparator and 0.74 ns
 for the gate, pulser and latch at tt, against 1.97 ns and 0.58 ns from the
 delay bench on the schematic with the same wiring as lumped capacitors. With
-no wiring at all it still predicts 0.91 ns in total, because the pair's gates
+no wiring at all it still predicts 0.99 ns in total, because the pair's gates
 alone put 14 fF on TAIL. For 250 ps on the comparator half, C_OUT × V_M /
-I_net asks for about 18 µA of net current even at the 5.7 fF that OUT would
+I_net asks for about 19 µA of net current even at the 6.1 fF that OUT would
 carry with 3 fF of wiring, and the active-current row allows 15 µA in all.
 A continuous-time comparator with this swing on OUT cannot meet the row within
 the current budget, whatever its wiring.
@@ -388,9 +388,9 @@ the run of commit 73048dd. Every one of the 280 mismatch runs sets START, and
 the trip row over mismatch is met. The noise row is met at tt, ss_cold,
 ff_cold, sf and fs and missed at ss_hot (1.94 mV) and ff_hot (1.79 mV). In a
 breakdown by device at ss_hot, MN2's two fingers give 52% of the noise power
-and the pair 28%, so the noise follows the same node capacitances as the delay:
-above the poles of N1 and TAIL only MP2 and MN2 act on OUT, and the signal
-halves. The blanked current is 111.9 nA at ff_hot, the area 391.07 µm².
+and the pair 28%. MN2's noise reaches OUT directly, while above the poles of N1
+and TAIL only part of the signal does, so smaller capacitances on those nodes
+would help the noise as well as the delay. The blanked current is 111.9 nA at ff_hot, the area 391.07 µm².
 
 The wiring of the fast nodes barely moved, because the floorplan is the first
 tile's: OUT 7.37 to 7.77 fF, N1 8.60 to 9.40 fF, TAIL 13.85 to 12.92 fF, OUT_B
@@ -401,14 +401,14 @@ Attempt record for the detection delay
 --------------------------------------
 
 Attempt 1 (this design, in the run above): 5T comparator with a 12 µA tail,
-2 × 2/0.3 µm pair, 2 × 0.6/0.9 µm load, MH 0.42/0.9 µm switched by D1, skewed
+2 × 2/0.3 µm pair, 2 × 0.6/0.9 µm load, MH 0.42/1.05 µm switched by D1, skewed
 gate 0.42/0.15 µm and 1.2/0.15 µm, chain from EDGE. Extracted delay 2.66 to 3.47 ns
 at the seven corners, worst at ss_hot. The regenerative output and the adaptive
 tail gained at most 17 ps in the study above.
 
 The next attempt changes the two terms that dominate. It draws the pair, the
 mirror and the skewed gate as one block, so that OUT and N1 carry about 3 fF
-of wiring and TAIL about 5 fF (the sizing code predicts 1.57 ns at tt for that).
+of wiring and TAIL about 5 fF (the sizing code predicts 1.65 ns at tt for that).
 It also cuts the swing that OUT needs before the skewed gate switches, with a
 reader whose threshold sits close to OUT's resting level, because the
 analysis above shows that no wiring budget alone brings the comparator half
