@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import statistics
 import subprocess
@@ -10,10 +9,8 @@ from bobfront import kits, netlist
 from bobfront.cells.wiring_budget import BUDGETS
 from bobfront.kits import KitError
 from bobfront.netlist import ROOT
-from bobfront.sizing import frontend
+from bobfront.sizing import frontend, study
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK}/sky130A/libs.tech/combined"
 
 
 @pytest.fixture(scope="module")
@@ -27,17 +24,7 @@ def sized():
 
 
 def header(mismatch: int = 0, seed: int = 1) -> str:
-    lines = ["* sizing check at tt, 1.8 V, 27 C",
-             f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
-                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {MODELS}/continuous/{name}.spice")
-    lines += [f".include {MODELS}/corners/tt.spice",
-              f".include {MODELS}/rescap/res_typical__cap_typical.spice",
-              f".include {MODELS}/rescap/res_typical__cap_typical__lin.spice",
-              f".option seed={seed}", ".temp 27", ".param vdd=1.8", ".param vref=0.13", ".param vstep=0.2"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(study.header("sky130", study.corner("sky130", "tt"), seed if mismatch else None)) + "\n"
 
 
 def cell(sky130, extra: str = "") -> str:

@@ -148,7 +148,7 @@ def test_the_margin_deck_raises_vref():
     assert re.search(r"^Vanode ANODE 0 PWL\(0 0 10n 0 10\.05n 0\.19 15\.8076n 0\)$", text, re.M)
 
 
-@pytest.mark.parametrize("kind", ["delay", "trip", "spread", "noise"])
+@pytest.mark.parametrize("kind", ["delay", "supply", "trip", "spread", "noise"])
 def test_every_deck_renders(kind):
     cell = study.candidate("C", "sg13g2")
     run = study.Run("sg13g2", "C", "ss_cold", kind, 2 if kind == "spread" else None, ROOT)
@@ -240,12 +240,25 @@ def test_the_noise_point_holds_within_ten_millivolts(out_mv, holds):
     assert study.noise_text(noise) == ("1.25" if holds else f"fails: OUT {out_mv - 792:+.0f} mV from threshold")
 
 
+def test_noise_bench_figures_or_the_level_it_refused():
+    log = "gate_mv = 7.93e+02\nout_mv = 7.9264e+02\nvn_in_mv = 1.4334e+00\n"
+    assert study.noise_values(log, "here") == {"out_mv": 792.64, "gate_mv": 793.0, "noise_mv": 1.4334}
+    refused = "error: v(xdut.out) sits at 0.614202 V more than 0.01 V from 0.826693 V\n"
+    values = study.noise_values(refused, "here")
+    assert values["out_mv"] == pytest.approx(614.202) and values["gate_mv"] == pytest.approx(826.693)
+    assert values["noise_mv"] is None and not study.noise_holds(values)
+    with pytest.raises(StudyError, match="unreadable levels"):
+        study.noise_values(refused.replace("0.614202", "0.61.4"), "here")
+    with pytest.raises(StudyError, match="vn_in_mv 0 times"):
+        study.noise_values("gate_mv = 793\nout_mv = 792\n", "here")
+
+
 # report
 
 def point(detect_ps=2500.0, out_mv=792.9):
     return {"delay": {"detect_ps": detect_ps, "comparator_ps": 1900.0, "latch_ps": detect_ps - 1900.0},
             "margin": {"edges": 1}, "trip": {"trip_mv": 130.0, "hysteresis_mv": 24.0},
-            "noise": {"active_ua": 12.6, "out_mv": out_mv, "gate_mv": 792.9, "noise_mv": 1.25},
+            "noise": {"out_mv": out_mv, "gate_mv": 792.9, "noise_mv": 1.25}, "supply": {"active_ua": 12.6},
             "spread": {3: 120.0, 2: 140.0}}
 
 

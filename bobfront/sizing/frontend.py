@@ -95,10 +95,6 @@ def limits(kit_name: str) -> dict:
         raise KitError(f"{path} has no tt corner with vref and vstep") from None
 
 
-def thermal_voltage(temp_c: float = 27.0) -> float:
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
-
-
 def _snap(value_nm: float, grid: int) -> int:
     """Rounds up to the grid."""
     return int(math.ceil(value_nm / grid - 1e-6)) * grid

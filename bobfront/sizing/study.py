@@ -50,13 +50,6 @@ RECHARGE_V_PER_NS = 0.033
 EDGES_FROM = 5e-9
 MARGIN_STOP = 30e-9
 
-# slow ramp for the trip point and the release
-RAMP_LOW = 0.08
-RAMP_HIGH = 0.18
-RAMP_V_PER_NS = 0.1e-3
-RAMP_START_NS = 15.0
-RAMP_MAX_STEP_NS = 0.2
-
 # the noise counts only where OUT sits this close to the skewed gate's threshold
 NOISE_TOLERANCE_MV = 10.0
 
@@ -307,62 +300,11 @@ tran 5p {{ stop }}n
 wrdata margin.dat v(START) v(VDD){% endblock %}
 """
 
-TRIP = """{% extends "study_base.j2" %}
-{% import "measure.j2" as measure %}
-{% block title %}* trip: anode levels at which OUT_B of spad_frontend on {{ kit.name }} falls and rises on a slow ramp{% endblock %}
-{% block anode %}* anode: to {{ low }} V at {{ start }} ns, then {{ rate }} V/ns up to {{ high }} V{% if not spread %} and back{% endif %}
-Vanode ANODE 0 PWL(0 0 5n 0 {{ start }}n {{ low }} {{ top }}n {{ high }}{% if not spread %} {{ end }}n {{ low }}{% endif %}){% endblock %}
-{% block control %}
-{%- if spread %}stop when time > {{ start }}n when v(xdut.out_b) < {{ "%g" | format(0.4 * vdd) }}
-{% endif -%}
-tran 0.1n {{ end if not spread else top }}n 0 {{ max_step }}n
+DECKS = {"study_base.j2": BASE, "study_margin.spice.j2": MARGIN}
 
-let half_supply = vecmax(v(VDD)) / 2
-{{ measure.value_at("trip_v", "v(ANODE)", "xdut.out_b", "$&half_supply", "fall", start ~ "n") }}
-let trip_mv = trip_v * 1000
-print trip_mv
-{%- if not spread %}
-{{ measure.value_at("release_v", "v(ANODE)", "xdut.out_b", "$&half_supply", "rise", start ~ "n") }}
-let release_mv = release_v * 1000
-let hysteresis_mv = trip_mv - release_mv
-print release_mv hysteresis_mv
-{%- endif %}{% endblock %}
-"""
-
-NOISE = """{% extends "study_base.j2" %}
-{% import "measure.j2" as measure %}
-{% block title %}* noise: active current and input-referred noise of spad_frontend on {{ kit.name }}{% endblock %}
-{% block clock %}Vclk CLK 0 {vdd}{% endblock %}
-{% block anode %}Vanode ANODE 0 DC 0 AC 1{% endblock %}
-{% block more %}
-{% include "gate_copy.j2" %}
-{% endblock %}
-{% block nodesets %} v(xdut.start_b)={vdd} v(xdut.out_b)={vdd} v(xdut.edge)=0 v(xdut.d1)={vdd}
-+ v(xdut.d2)=0 v(xdut.dly_b)={vdd} v(xdut.set_b)={vdd}{% endblock %}
-{% block control %}
-* current into VDD, armed with the anode at 0 V
-op
-let active_ua = -i(Vdd) * 1e6
-print active_ua
-
-* threshold of the skewed gate, and the anode level that puts OUT there
-{{ measure.input_for("gate_v", "Vgate_in", "GATE_OUT", "v(VDD_GATE) / 2", "0", "%g" | format(1.2 * vdd), 24) }}
-{{ measure.input_for("anode_v", "Vanode", "xdut.out", "$gate_v", "0", "0.3", 24) }}
-
-alter Vanode dc = $anode_v
-op
-let out_mv = v(xdut.out) * 1000
-let gate_mv = $gate_v * 1000
-let anode_mv = $anode_v * 1000
-print anode_mv gate_mv out_mv
-
-{{ measure.integrated_noise("vn", "xdut.out", "Vanode", "1k", "1g", "10meg") }}
-let noise_mv = 1000 * vn
-print noise_mv{% endblock %}
-"""
-
-DECKS = {"study_base.j2": BASE, "study_margin.spice.j2": MARGIN, "study_trip.spice.j2": TRIP,
-         "study_noise.spice.j2": NOISE}
+# the project's benches that the study runs as they are
+BENCH_OF = {"delay": "delay.spice.j2", "supply": "supply.spice.j2", "trip": "hysteresis.spice.j2",
+            "spread": "trip.spice.j2", "noise": "noise.spice.j2"}
 
 
 def bench(name: str, kit: kits.Kit, table: dict, **values) -> str:
@@ -398,29 +340,21 @@ class Run:
 def deck(run: Run, cell: Candidate, point: Corner) -> str:
     kit = kits.load(run.kit)
     vref = None
-    if run.kind == "delay":
-        body = bench("delay.spice.j2", kit, cell.table)
+    if run.kind in BENCH_OF:
+        body = bench(BENCH_OF[run.kind], kit, cell.table)
     elif run.kind == "margin":
         vref = point.vref + MARGIN_RUN
         end = PULSE_AT_NS + PULSE_RISE_NS + PULSE_PEAK / RECHARGE_V_PER_NS
         body = bench("study_margin.spice.j2", kit, cell.table, at=f"{PULSE_AT_NS:g}",
                      peak_at=f"{PULSE_AT_NS + PULSE_RISE_NS:g}", peak=f"{PULSE_PEAK:g}", end_at=f"{end:.4f}",
                      stop=f"{MARGIN_STOP * 1e9:g}")
-    elif run.kind in ("trip", "spread"):
-        top = RAMP_START_NS + (RAMP_HIGH - RAMP_LOW) / RAMP_V_PER_NS
-        body = bench("study_trip.spice.j2", kit, cell.table, spread=run.kind == "spread", vdd=point.vdd,
-                     low=f"{RAMP_LOW:g}", high=f"{RAMP_HIGH:g}", rate=f"{RAMP_V_PER_NS:g}",
-                     start=f"{RAMP_START_NS:g}", top=f"{top:g}", end=f"{2 * top - RAMP_START_NS:g}",
-                     max_step=f"{RAMP_MAX_STEP_NS:g}")
-    elif run.kind == "noise":
-        body = bench("study_noise.spice.j2", kit, cell.table, vdd=point.vdd)
     else:
         raise StudyError(f"unknown run kind '{run.kind}'")
     return "\n".join([*header(run.kit, point, run.seed, vref), "", cell.text, body])
 
 
-def simulate(run: Run, text: str) -> str:
-    """Runs one deck in its own folder and returns its log; any error raises."""
+def simulate(run: Run, text: str, allowed: re.Pattern | None = None) -> str:
+    """Runs one deck in its own folder and returns its log; any error but an allowed one raises."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise StudyError("ngspice is not on the PATH")
@@ -440,6 +374,8 @@ def simulate(run: Run, text: str) -> str:
     log = result.stdout + result.stderr
     (run.folder / "run.log").write_text(log)
     problems = characterise.errors(log)
+    if allowed is not None and len(problems) == 1 and allowed.search(problems[0]):
+        return log
     if problems or result.returncode:
         reason = problems[0] if problems else f"exit code {result.returncode}"
         raise StudyError(f"{run.label} failed in {run.folder}: {reason}")
@@ -524,19 +460,40 @@ def signoff_detect(output: str) -> float:
 
 # measurements
 
+# the noise bench's own stop when the search leaves OUT away from the threshold
+OFF_THRESHOLD = re.compile(r"v\(xdut\.out\) sits at (\S+) V,? more than \S+ V from (\S+) V")
+
+
 def measure(run: Run, cell: Candidate, point: Corner) -> dict:
-    log = simulate(run, deck(run, cell, point))
     where = str(run.folder)
+    if run.kind == "noise":
+        log = simulate(run, deck(run, cell, point), allowed=OFF_THRESHOLD)
+        return noise_values(log, where)
+    log = simulate(run, deck(run, cell, point))
     if run.kind == "delay":
         return read_values(log, ["detect_ps", "comparator_ps", "latch_ps", "gate_mv"], where)
     if run.kind == "margin":
         record = read_record(run.folder / "margin.dat", ["v(start)", "v(vdd)"])
         return {"edges": count_edges(record, "v(start)", "v(vdd)", EDGES_FROM, MARGIN_STOP)}
+    if run.kind == "supply":
+        return read_values(log, ["active_ua"], where)
     if run.kind == "trip":
-        return read_values(log, ["trip_mv", "release_mv", "hysteresis_mv"], where)
-    if run.kind == "spread":
-        return read_values(log, ["trip_mv"], where)
-    return read_values(log, ["active_ua", "anode_mv", "gate_mv", "out_mv", "noise_mv"], where)
+        values = read_values(log, ["trip_up_mv", "release_mv", "hysteresis_mv"], where)
+        return {"trip_mv": values["trip_up_mv"], "release_mv": values["release_mv"],
+                "hysteresis_mv": values["hysteresis_mv"]}
+    return read_values(log, ["trip_mv"], where)
+
+
+def noise_values(log: str, where: str) -> dict:
+    """The noise bench's figures, or where OUT sat when the bench refused its operating point."""
+    found = OFF_THRESHOLD.search(log)
+    if found:
+        if not all(NUMBER.fullmatch(word) for word in found.groups()):
+            raise StudyError(f"{where}: unreadable levels in '{found.group(0)}'")
+        out_v, gate_v = (float(word) for word in found.groups())
+        return {"out_mv": out_v * 1000, "gate_mv": gate_v * 1000, "noise_mv": None}
+    values = read_values(log, ["gate_mv", "out_mv", "vn_in_mv"], where)
+    return {"out_mv": values["out_mv"], "gate_mv": values["gate_mv"], "noise_mv": values["vn_in_mv"]}
 
 
 def signoff_cross_check(folder: Path) -> float:
@@ -559,7 +516,7 @@ def signoff_cross_check(folder: Path) -> float:
 
 def noise_holds(noise: dict) -> bool:
     """Whether OUT sat close enough to the skewed gate's threshold for the noise figure to count."""
-    return abs(noise["out_mv"] - noise["gate_mv"]) <= NOISE_TOLERANCE_MV
+    return noise["noise_mv"] is not None and abs(noise["out_mv"] - noise["gate_mv"]) <= NOISE_TOLERANCE_MV
 
 
 def noise_text(noise: dict) -> str:
@@ -589,10 +546,10 @@ class Study:
 
 
 def row(point: dict) -> list[str]:
-    delay, trip, noise = point["delay"], point["trip"], point["noise"]
+    delay, trip, noise, supply = point["delay"], point["trip"], point["noise"], point["supply"]
     mean, sigma = spread([point["spread"][seed] for seed in sorted(point["spread"])])
     return [f"{delay['detect_ps']:.0f}", f"{delay['comparator_ps']:.0f}", f"{delay['latch_ps']:.0f}",
-            margin_text(point["margin"]["edges"]), f"{noise['active_ua']:.1f}", f"{trip['trip_mv']:.1f}",
+            margin_text(point["margin"]["edges"]), f"{supply['active_ua']:.1f}", f"{trip['trip_mv']:.1f}",
             f"{trip['hysteresis_mv']:.1f}", f"{sigma:.1f} (mean {mean:.1f})", noise_text(noise)]
 
 
@@ -650,7 +607,7 @@ def commit() -> str:
 def plan(kit_names: list[str], samples: int, runs: Path) -> list[Run]:
     # the longest runs first, so that the last ones to finish are short
     plain = [Run(kit_name, name, corner_name, kind, None, runs / kit_name / name / corner_name / kind)
-             for kind in ("trip", "noise", "delay", "margin")
+             for kind in ("trip", "noise", "delay", "margin", "supply")
              for kit_name in kit_names for name in CANDIDATES for corner_name in CORNERS]
     drawn = [Run(kit_name, name, corner_name, "spread", seed,
                  runs / kit_name / name / corner_name / f"spread_{seed}")
