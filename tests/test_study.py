@@ -240,6 +240,14 @@ def test_the_noise_point_holds_within_ten_millivolts(out_mv, holds):
     assert study.noise_text(noise) == ("1.25" if holds else f"fails: OUT {out_mv - 792:+.0f} mV from threshold")
 
 
+def test_spread_leaves_out_samples_without_start_in_both_orders():
+    assert study.spread([120.0, None, 140.0]) == study.spread([None, 140.0, 120.0]) == (130.0, pytest.approx(14.142, abs=1e-3))
+    assert study.spread_text(130.0, 14.142, 0) == "14.1 (mean 130.0)"
+    assert study.spread_text(130.0, 14.142, 1) == "14.1 (mean 130.0), 1 without START"
+    with pytest.raises(StudyError, match="1 trip points are too few"):
+        study.spread([120.0, None])
+
+
 def test_noise_bench_figures_or_the_level_it_refused():
     log = "gate_mv = 7.93e+02\nout_mv = 7.9264e+02\nvn_in_mv = 1.4334e+00\n"
     assert study.noise_values(log, "here") == {"out_mv": 792.64, "gate_mv": 793.0, "noise_mv": 1.4334}

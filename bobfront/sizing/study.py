@@ -439,8 +439,9 @@ def count_edges(record: dict, signal: str, supply: str, start: float, stop: floa
     return sum(1 for k in range(1, len(times)) if high[k] and not high[k - 1] and start <= times[k] < stop)
 
 
-def spread(values: list[float]) -> tuple[float, float]:
-    """Mean and sample standard deviation."""
+def spread(samples: list[float | None]) -> tuple[float, float]:
+    """Mean and sample standard deviation of the samples that set START."""
+    values = [value for value in samples if value is not None]
     if len(values) < 2:
         raise StudyError(f"{len(values)} trip points are too few for a spread")
     mean = sum(values) / len(values)
@@ -460,6 +461,9 @@ def signoff_detect(output: str) -> float:
 
 # measurements
 
+# the trip bench's own stop when the ramp never sets START, which counts as a sample without a trip
+NO_START = re.compile(r"v\(START\) never crosses \S+ \(rise\)")
+
 # the noise bench's own stop when the search leaves OUT away from the threshold
 OFF_THRESHOLD = re.compile(r"v\(xdut\.out\) sits at (\S+) V,? more than \S+ V from (\S+) V")
 
@@ -469,6 +473,9 @@ def measure(run: Run, cell: Candidate, point: Corner) -> dict:
     if run.kind == "noise":
         log = simulate(run, deck(run, cell, point), allowed=OFF_THRESHOLD)
         return noise_values(log, where)
+    if run.kind == "spread":
+        log = simulate(run, deck(run, cell, point), allowed=NO_START)
+        return {"trip_mv": None} if NO_START.search(log) else read_values(log, ["trip_mv"], where)
     log = simulate(run, deck(run, cell, point))
     if run.kind == "delay":
         return read_values(log, ["detect_ps", "comparator_ps", "latch_ps", "gate_mv"], where)
@@ -481,7 +488,7 @@ def measure(run: Run, cell: Candidate, point: Corner) -> dict:
         values = read_values(log, ["trip_up_mv", "release_mv", "hysteresis_mv"], where)
         return {"trip_mv": values["trip_up_mv"], "release_mv": values["release_mv"],
                 "hysteresis_mv": values["hysteresis_mv"]}
-    return read_values(log, ["trip_mv"], where)
+    raise StudyError(f"unknown run kind '{run.kind}'")
 
 
 def noise_values(log: str, where: str) -> dict:
@@ -547,10 +554,17 @@ class Study:
 
 def row(point: dict) -> list[str]:
     delay, trip, noise, supply = point["delay"], point["trip"], point["noise"], point["supply"]
-    mean, sigma = spread([point["spread"][seed] for seed in sorted(point["spread"])])
+    samples = [point["spread"][seed] for seed in sorted(point["spread"])]
+    mean, sigma = spread(samples)
+    missed = sum(value is None for value in samples)
     return [f"{delay['detect_ps']:.0f}", f"{delay['comparator_ps']:.0f}", f"{delay['latch_ps']:.0f}",
             margin_text(point["margin"]["edges"]), f"{supply['active_ua']:.1f}", f"{trip['trip_mv']:.1f}",
-            f"{trip['hysteresis_mv']:.1f}", f"{sigma:.1f} (mean {mean:.1f})", noise_text(noise)]
+            f"{trip['hysteresis_mv']:.1f}", spread_text(mean, sigma, missed), noise_text(noise)]
+
+
+def spread_text(mean: float, sigma: float, missed: int) -> str:
+    text = f"{sigma:.1f} (mean {mean:.1f})"
+    return text if not missed else f"{text}, {missed} without START"
 
 
 def table(kit_name: str, points: dict, samples: int) -> list[str]:
@@ -574,7 +588,7 @@ def report(result: Study, command: str, commit: str) -> str:
              "wiring of the extracted SKY130 tile.", "",
              "Every net of the tile but VSS carries its wiring sum as a capacitor to ground, coupling counted to "
              "ground as an estimate; the new nets FB and AT carry 1 fF. SG13G2 has no layout yet and uses the "
-             "SKY130 tile's figures as an estimate. sigma_mv is the spread of the trip point over "
+             "SKY130 tile's figures as an estimate. sigma_mv is the spread of the trip bench's trip point over "
              f"{result.samples} mismatch samples (seeds 2 to {result.samples + 1}) at each corner. margin counts "
              f"START edges with VREF {MARGIN_RUN * 1e3:g} mV higher after an avalanche at the shortest dead time. "
              f"A noise figure fails where the operating-point search left OUT more than {NOISE_TOLERANCE_MV:g} mV "
@@ -664,7 +678,8 @@ def study(kit_names: list[str], samples: int, jobs: int, runs: Path) -> Study:
                               f"sigma {sigma:.1f} mV", flush=True)
                     continue
                 point[run.kind] = values
-                shown = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
+                shown = ", ".join(f"{name} {'refused' if value is None else format(value, '.4g')}"
+                                  for name, value in values.items())
                 print(f"{count} {run.label}: {shown}", flush=True)
         except BaseException:
             for future in futures:
