@@ -240,6 +240,16 @@ def test_the_noise_point_holds_within_ten_millivolts(out_mv, holds):
     assert study.noise_text(noise) == ("1.25" if holds else f"fails: OUT {out_mv - 792:+.0f} mV from threshold")
 
 
+def test_only_the_benches_own_stop_is_allowed_in_both_orders():
+    stop = "error: v(START) never crosses 0.54 (rise) after 5n"
+    miss = "Error: measure  trip_v  find(AT) : out of interval"
+    assert study.only_allowed([miss, stop], study.NO_START)
+    assert study.only_allowed([stop, miss], study.NO_START)
+    assert not study.only_allowed([miss], study.NO_START)
+    assert not study.only_allowed([stop, "error: singular matrix"], study.NO_START)
+    assert not study.only_allowed([], study.NO_START)
+
+
 def test_spread_leaves_out_samples_without_start_in_both_orders():
     assert study.spread([120.0, None, 140.0]) == study.spread([None, 140.0, 120.0]) == (130.0, pytest.approx(14.142, abs=1e-3))
     assert study.spread_text(130.0, 14.142, 0) == "14.1 (mean 130.0)"

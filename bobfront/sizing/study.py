@@ -374,12 +374,18 @@ def simulate(run: Run, text: str, allowed: re.Pattern | None = None) -> str:
     log = result.stdout + result.stderr
     (run.folder / "run.log").write_text(log)
     problems = characterise.errors(log)
-    if allowed is not None and len(problems) == 1 and allowed.search(problems[0]):
+    if allowed is not None and only_allowed(problems, allowed):
         return log
     if problems or result.returncode:
         reason = problems[0] if problems else f"exit code {result.returncode}"
         raise StudyError(f"{run.label} failed in {run.folder}: {reason}")
     return log
+
+
+def only_allowed(problems: list[str], allowed: re.Pattern) -> bool:
+    """Whether the errors are the bench's own allowed stop and the measurement misses before it."""
+    return any(allowed.search(line) for line in problems) and \
+        all(allowed.search(line) or MEASURE_MISS.search(line) for line in problems)
 
 
 # parsing
@@ -460,6 +466,9 @@ def signoff_detect(output: str) -> float:
 
 
 # measurements
+
+# ngspice's line for a measurement that found no crossing
+MEASURE_MISS = re.compile(r"^error: measure\s+\w+\s+.*: out of interval$", re.I)
 
 # the trip bench's own stop when the ramp never sets START, which counts as a sample without a trip
 NO_START = re.compile(r"v\(START\) never crosses \S+ \(rise\)")
