@@ -88,7 +88,7 @@ C, adaptive tail
 
 The figures below are from the report "Comparator candidates of the front end"
 (``reports/comparator_study.md``), written by ``python -m bobfront.sizing.study
---kits sky130 sg13g2`` at commit bc4c5eb. Each candidate ran on its schematic
+--kits sky130 sg13g2`` at commit 1cafcbb. Each candidate ran on its schematic
 with every net of the extracted SKY130 tile carrying its wiring sum as a
 capacitor to ground. SG13G2 has no layout yet, so it carries the SKY130 tile's
 wiring as an estimate. The margin run raises VREF by 35 mV and drives the
@@ -112,7 +112,7 @@ times the 9 mV that the trip row measures on the extracted tile.
      - 1944 / 677
      - no START
      - 12.6
-     - 23.5
+     - 23.4
      - 1.26
    * - A, ss_cold
      - 2802
@@ -126,7 +126,7 @@ times the 9 mV that the trip row measures on the extracted tile.
      - 1945 / 658
      - no START
      - 12.6
-     - 46.4
+     - 46.2
      - no operating point
    * - B, ss_cold
      - 2809
@@ -140,7 +140,7 @@ times the 9 mV that the trip row measures on the extracted tile.
      - 1944 / 682
      - no START
      - 12.6
-     - 26.5
+     - 26.4
      - no operating point
    * - C, ss_cold
      - 2812
@@ -166,7 +166,7 @@ times the 9 mV that the trip row measures on the extracted tile.
      - no START
      - 12.2
      - 148.7
-     - 15.3
+     - 15.2
    * - A, ss_cold
      - 2922
      - 1521 / 1401
@@ -180,21 +180,21 @@ times the 9 mV that the trip row measures on the extracted tile.
      - no START
      - 12.2
      - 144.8
-     - 30.6
+     - 30.5
    * - B, ss_cold
      - 2948
      - 1534 / 1414
      - no START
      - 11.8
      - 131.7
-     - 38.9
+     - 38.8
    * - C, tt
      - 2883
      - 1888 / 995
      - no START
      - 12.2
      - 147.0
-     - 18.5
+     - 18.4
    * - C, ss_cold
      - 2944
      - 1521 / 1423
@@ -209,8 +209,10 @@ loop regenerates at the skewed gate's threshold, so the noise search finds no
 operating point there. C's search failed at tt. On SG13G2 the noise search
 failed for every candidate (OUT ended 51 to 234 mV from the threshold), even
 with every logic node set to its armed level, so the study gives no SG13G2
-noise figure. SG13G2 also trips 19 mV above VREF at tt with these rules, and
-its hysteresis of 15 mV is at the low end, which the SG13G2 port has to take up.
+noise figure. SG13G2 also trips 19 mV above VREF at tt with these rules, its
+hysteresis of 15 mV is at the low end, and on the trip bench's slow ramp at
+ss_cold 8 of A's 16 mismatch samples set no START (2 of C's), which the SG13G2
+port has to take up.
 
 We chose A: it is as fast as the others, it has the fewest devices, its noise
 operating point exists, and its hysteresis of 20 to 26 mV is more than ten

@@ -120,7 +120,7 @@ last column says whether that test or run exists in the repository yet.
        trip, namely a regenerative output stage and an adaptive tail.
      - The delay bench at ss_cold on the schematic of each candidate, printing
        the comparator half and the latch half of the delay separately.
-     - Run, not met. ``python -m bobfront.sizing.study`` at commit bc4c5eb
+     - Run, not met. ``python -m bobfront.sizing.study`` at commit 1cafcbb
        ran a regenerative output stage and an adaptive tail beside the plain
        comparator, on both kits at tt and ss_cold, with the extracted tile's
        wiring on every net (report "Comparator candidates of the front end").
@@ -294,7 +294,7 @@ quoted in the rows.
        again with VREF raised by 35 mV (R17), and the design must fire there.
      - The avalanche bench's margin run: avalanche.starts = 1.
      - Not built yet. The row one_start_per_avalanche is pending with this
-       rule in its reason. In the comparator study at commit bc4c5eb, an
+       rule in its reason. In the comparator study at commit 1cafcbb, an
        avalanche-shaped pulse with VREF raised by 35 mV gave no START for any
        candidate on either kit at tt and ss_cold. The speed it needs is that of
        the delay row.
