@@ -7,7 +7,7 @@ KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build signoff test setup clean mc study
+.PHONY: all build signoff test setup clean mc study trip-step
 
 all: build signoff
 
@@ -32,11 +32,15 @@ signoff:
 # the trip bench over more mismatch samples at tt, into reports/
 SAMPLES ?= 200
 mc: build
-	$(PY) -m bobfront.montecarlo --kit sky130 --samples $(SAMPLES)
+	$(PY) -m bobfront.studies.montecarlo --kit sky130 --samples $(SAMPLES)
+
+# the trip rows on the relaxed-step trip deck against its 0.1 ns reference, into reports/
+trip-step: build
+	$(PY) -m bobfront.studies.trip_step --kit sky130
 
 # the comparator candidates on both kits, with the extracted tile's wiring, into reports/
 study: build
-	$(PY) -m bobfront.sizing.study --kits sky130 sg13g2
+	$(PY) -m bobfront.studies.comparator --kits sky130 sg13g2
 
 test: setup
 	$(PY) -m pytest -q

@@ -27,6 +27,13 @@ Cstart START 0 10f
 * takes 20.7 s, for the same trip point. It is used here only, because the recharge deck stops
 * under it with "Timestep too small".
 .options klu
+{% block step_options %}
+* The step may grow to 1 ns on the slow ramp, where the anode moves 0.1 mV in it. The
+* truncation-error tolerance is cut from 7 to 1 so that the edges around the trip still get
+* short steps: with the default tolerance a 1 ns step passed over a 0.5 ns SET_B pulse, and
+* START never rose.
+.options trtol=1
+{% endblock %}
 
 {% import "measure.j2" as measure -%}
 .control
@@ -38,7 +45,7 @@ set num_threads=1
 * lost START in mismatch samples whose latch was still rising.
 stop when time > 5n when v(START) > {{ "%g" | format(0.6 * kit.vdd) }}
 stop when time > 15n when v(xdut.dly_b) < {{ "%g" | format(0.1 * kit.vdd) }} when v(xdut.set_b) > {{ "%g" | format(0.8 * kit.vdd) }} when v(START) < {{ "%g" | format(0.1 * kit.vdd) }}
-tran 0.1n 2215n 0 0.1n
+{% block tran %}tran 0.1n 2215n 0 1n{% endblock %}
 
 let half_supply = vecmax(v(VDD)) / 2
 {{ measure.value_at("trip_v", "v(ANODE)", "START", "$&half_supply", "rise", "5n") }}

@@ -7,10 +7,8 @@ import json
 import sys
 from pathlib import Path
 
-from bobfront import kits, magic, netlist
+from bobfront import ROOT, kits, magic, netlist
 from bobfront.cells import spad_frontend
-
-ROOT = netlist.ROOT
 
 
 def build(kit_name: str, out: Path, layout: bool = True) -> list[Path]:

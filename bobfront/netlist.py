@@ -9,9 +9,6 @@ import jinja2
 from bobfront.cells.sizes import sizes
 from bobfront.kits import Kit
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 class TemplateError(RuntimeError):
     pass
 

@@ -88,7 +88,8 @@ C, adaptive tail
 
 The figures below are from the report "Comparator candidates of the front end"
 (``reports/comparator_study.md``), written by ``python -m bobfront.sizing.study
---kits sky130 sg13g2`` at commit 1cafcbb. Each candidate ran on its schematic
+--kits sky130 sg13g2`` at commit 1cafcbb. The runner is now
+``bobfront.studies.comparator`` (``make study``). Each candidate ran on its schematic
 with every net of the extracted SKY130 tile carrying its wiring sum as a
 capacitor to ground. SG13G2 has no layout yet, so it carries the SKY130 tile's
 wiring as an estimate. The margin run raises VREF by 35 mV and drives the

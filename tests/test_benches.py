@@ -4,11 +4,10 @@ import subprocess
 import jinja2
 import pytest
 
-from bobfront import build
-from bobfront.netlist import ROOT
+from bobfront import ROOT, build
 
 CASES = ROOT / "tests/cases"
-BENCHES = ["supply", "trip", "trip_dc", "hysteresis", "delay", "noise", "blanked", "recharge", "clk_low"]
+BENCHES = ["supply", "trip", "trip_fine", "trip_dc", "hysteresis", "delay", "noise", "blanked", "recharge", "clk_low"]
 DUT = "Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -56,6 +55,7 @@ def test_bench_form(decks, name):
 FIGURES = {
     "supply": ["active_ua"],
     "trip": ["trip_mv"],
+    "trip_fine": ["trip_mv"],
     "trip_dc": ["trip_mv", "dc_mv", "ramp_minus_dc_mv"],
     "hysteresis": ["trip_up_mv", "release_mv", "hysteresis_mv"],
     "delay": ["detect_ps", "comparator_ps", "latch_ps", "gate_mv"],
@@ -82,17 +82,27 @@ def pwl(text, source):
     return [(seconds(time), value) for time, value in zip(points[::2], points[1::2])]
 
 
-@pytest.mark.parametrize("name, source", [("trip", "Vanode"), ("trip_dc", "Vramp")])
-def test_trip_ramp(decks, name, source):
+@pytest.mark.parametrize("name, source, step", [("trip", "Vanode", "1n"), ("trip_dc", "Vramp", "1n"),
+                                                 ("trip_fine", "Vanode", "0.1n")])
+def test_trip_ramp(decks, name, source, step):
     text = decks[f"{name}.spice"]
     points = pwl(text, source)
     (fast_start, start), (slow_start, low), (stop, high) = [(t, float(v)) for t, v in points[1:]]
     assert (start, low, high) == (0, 0.08, 0.3)
     assert slow_start - fast_start == pytest.approx(10e-9)
     assert (high - low) / (stop - slow_start) == pytest.approx(0.1e-3 / 1e-9)
-    assert "tran 0.1n 2215n 0 0.1n" in control_lines(text)
+    assert f"tran 0.1n 2215n 0 {step}" in control_lines(text)
+    assert (".options trtol=1" in text.splitlines()) == (step == "1n")
     clock = pwl(text, "Vclk")
     assert clock[1][0] < clock[3][0] < fast_start
+
+
+def test_the_fine_trip_deck_differs_only_in_its_step(decks):
+    def without_step(text):
+        lines = text.splitlines()[1:]
+        return [line for line in lines if line and not line.startswith(("tran ", ".options trtol", "* "))]
+
+    assert without_step(decks["trip.spice"]) == without_step(decks["trip_fine.spice"])
 
 
 def test_hysteresis_ramp_goes_up_and_back_down_slowly(decks):

@@ -5,8 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bobfront import kits
-from bobfront.netlist import ROOT
+from bobfront import ROOT, kits
 from bobfront.sizing import characterise
 from bobfront.sizing import kitdata
 from bobfront.sizing.characterise import Bench, CharacteriseError

@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from bobfront.netlist import ROOT
+from bobfront import ROOT
 
 CASES = ROOT / "tests/cases"
 BOLTZMANN = 1.380649e-23

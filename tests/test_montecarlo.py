@@ -3,9 +3,9 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
-from bobfront import montecarlo
-from bobfront.montecarlo import MonteCarloError, Sample
-from bobfront.netlist import ROOT
+from bobfront import ROOT
+from bobfront.studies import montecarlo
+from bobfront.studies.montecarlo import MonteCarloError, Sample
 
 
 def runs(folder, logs):

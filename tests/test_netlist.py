@@ -1,9 +1,9 @@
 import pytest
 
-from bobfront import kits, netlist
+from bobfront import ROOT, kits, netlist
 from bobfront.cells.sizes import sizes
 from bobfront.kits import KitError
-from bobfront.netlist import ROOT, TemplateError
+from bobfront.netlist import TemplateError
 
 FRONTEND = ROOT / "netlists/spad_frontend.spice.j2"
 SUPPLY = ROOT / "benches/supply.spice.j2"

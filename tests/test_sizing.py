@@ -5,11 +5,11 @@ import subprocess
 
 import pytest
 
-from bobfront import kits, netlist
-from bobfront.cells.wiring_budget import BUDGETS
+from bobfront import ROOT, kits, netlist
 from bobfront.kits import KitError
-from bobfront.netlist import ROOT
-from bobfront.sizing import frontend, study
+from bobfront.sizing import frontend
+from bobfront.sizing.wiring_budget import BUDGETS
+from bobfront.studies import comparator as study
 
 
 

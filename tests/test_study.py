@@ -2,11 +2,11 @@ import re
 
 import pytest
 
-from bobfront import kits
-from bobfront.netlist import ROOT, render
-from bobfront.sizing import study
+from bobfront import ROOT, kits
+from bobfront.netlist import render
 from bobfront.sizing.frontend import size
-from bobfront.sizing.study import StudyError
+from bobfront.studies import comparator as study
+from bobfront.studies.comparator import StudyError
 
 CASES = ROOT / "tests/cases"
 KITS = ["sky130", "sg13g2"]
@@ -287,7 +287,7 @@ def test_the_report_has_every_row():
     points["sky130", "B", "ss_cold"] = point(2003.0, out_mv=139.7)
     result = study.Study(["sky130"], 2, points, {("sky130", "tt"): study.corner("sky130", "tt")},
                          {"sky130": study.added_sizes(size("sky130").table, kits.load("sky130"))}, (2000.0, 3073.5))
-    text = study.report(result, "python -m bobfront.sizing.study --kits sky130", "abc1234")
+    text = study.report(result, "python -m bobfront.studies.comparator --kits sky130", "abc1234")
     rows = [line for line in text.split("\n") if line.startswith("| ") and not line.startswith("| candidate")]
     assert [row.split(" | ")[:3] for row in rows] == [
         ["| A, chosen", "tt", "2000"], ["| A, chosen", "ss_cold", "2001"],
@@ -298,7 +298,7 @@ def test_the_report_has_every_row():
     assert "commit abc1234" in text and "detect_ps 2000 here against 3074" in text
     del points["sky130", "C", "tt"]["trip"]
     with pytest.raises(StudyError, match="no figure 'trip' for sky130 C tt"):
-        study.report(result, "python -m bobfront.sizing.study", "abc1234")
+        study.report(result, "python -m bobfront.studies.comparator", "abc1234")
 
 
 def test_the_run_folder_must_lie_outside_the_repository():

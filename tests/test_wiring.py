@@ -2,11 +2,11 @@ from decimal import Decimal
 
 import pytest
 
-from bobfront.cells import wiring_budget
+from bobfront import ROOT
 from bobfront.checks import wiring
 from bobfront.checks.wiring import Row, WiringError
 from bobfront.kits import KitError
-from bobfront.netlist import ROOT
+from bobfront.sizing import wiring_budget
 
 CASES = ROOT / "tests" / "cases"
 BUDGET = {"OUT": 4.0, "N1": 4.0, "TAIL": 8.0, "OUT_B": 3.0, "SET_B": 3.0}

@@ -10,9 +10,9 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from bobfront.cells.wiring_budget import budget
+from bobfront import ROOT
 from bobfront.kits import KitError
-from bobfront.netlist import ROOT
+from bobfront.sizing.wiring_budget import budget
 
 CELL = "spad_frontend"
 FEMTO = {"": Decimal("1e15"), "f": Decimal(1), "p": Decimal("1e3"), "n": Decimal("1e6"),

@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobfront import kits
-from bobfront.netlist import ROOT
+from bobfront import ROOT, kits
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

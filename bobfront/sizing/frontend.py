@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bobfront import kits
-from bobfront.cells.wiring_budget import BUDGETS
 from bobfront.kits import KitError
 from bobfront.sizing import kitdata
+from bobfront.sizing.wiring_budget import BUDGETS
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

@@ -18,10 +18,10 @@ from pathlib import Path
 
 import jinja2
 
-from bobfront import kits
+from bobfront import ROOT, kits
 from bobfront.checks import wiring
 from bobfront.kits import KitError
-from bobfront.netlist import ROOT, TemplateError, device_line, render
+from bobfront.netlist import TemplateError, device_line, render
 from bobfront.sizing import characterise
 from bobfront.sizing.frontend import MARGIN_RUN, size
 
@@ -702,7 +702,7 @@ def study(kit_names: list[str], samples: int, jobs: int, runs: Path) -> Study:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m bobfront.sizing.study", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m bobfront.studies.comparator", description=__doc__)
     parser.add_argument("--kits", nargs="+", default=list(KITS), choices=KITS)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--samples", type=int, default=16)
@@ -710,7 +710,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--runs", type=Path, default=RUNS, help=f"scratch folder (default {RUNS})")
     args = parser.parse_args(argv)
     start = time.monotonic()
-    command = shlex.join(["python", "-m", "bobfront.sizing.study", *argv])
+    command = shlex.join(["python", "-m", "bobfront.studies.comparator", *argv])
     try:
         result = study(list(dict.fromkeys(args.kits)), args.samples, args.jobs, args.runs)
         text = report(result, command, commit())
