@@ -7,7 +7,7 @@ KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build signoff test setup clean mc study trip-step
+.PHONY: all build signoff test setup clean mc study trip-step ci-time
 
 all: build signoff
 
@@ -37,6 +37,10 @@ mc: build
 # the trip rows on the relaxed-step trip deck against its 0.1 ns reference, into reports/
 trip-step: build
 	$(PY) -m bobfront.studies.trip_step --kit sky130
+
+# .ci/run on a clean clone of HEAD on two cores with an empty HOME, into reports/ci_time.md
+ci-time: setup
+	$(PY) -m bobfront.studies.ci_time
 
 # the comparator candidates on both kits, with the extracted tile's wiring, into reports/
 study: build

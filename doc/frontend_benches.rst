@@ -23,8 +23,11 @@ Benches
      - Figures
    * - trip
      - CLK low from 1 to 3 ns, then the anode to 80 mV in 10 ns and on at
-       0.1 mV/ns, 100 ps steps
+       0.1 mV/ns, steps of up to 1 ns at a truncation-error tolerance of 1
      - ``trip_mv``, the anode level when START rises through half supply
+   * - trip_fine
+     - the trip deck with a 0.1 ns step throughout, not run by signoff run
+     - ``trip_mv``, the reference for the relaxed step
    * - trip_dc
      - the trip ramp, then a DC search
      - ``dc_mv``, the anode level at which OUT reaches the skewed gate's
@@ -102,6 +105,21 @@ the trip deck, runs its DC search after the ramp and clears the ramp's stop
 conditions first. With the search first, on the tile of commit cb19f71, the
 ramp stopped with "Timestep too small" in one run and was still running after
 12 minutes of CPU in another.
+
+The trip deck lets the step grow to 1 ns on the slow ramp, where the anode
+moves 0.1 mV in a step, and it cuts ngspice's truncation-error tolerance
+(trtol) from 7 to 1, so the steps still shrink around the edges at the trip.
+The tolerance matters. In scratch runs of the trip deck of commit 17fc4e4,
+edited by hand, over the nominal run and the first four samples of each corner
+(35 runs), a 1 ns limit at the default tolerance stepped over the 0.5 ns SET_B
+pulse in two runs, which then never set START, and a 2 ns limit at a tolerance
+of 1 moved the lowest level of SET_B by up to 1 V. ``trip_fine`` keeps the first deck's 0.1 ns step, and
+``make trip-step`` runs the trip rows on both decks through ``signoff sim``
+with ``-D trip_deck=trip_fine``. In the report "Trip bench at the relaxed step
+against the 0.1 ns step" (commit f53682b) the relaxed trip point lies within
+0.009 mV of the reference in all 287 runs, the means of the 40 samples at tt
+differ by 0.002 mV, and both decks set START in every run. The summed
+simulation time fell from 1,838 s to 461 s.
 
 The checks have their own tests in ``tests/test_measure.py``. Crossings and
 delays are measured on sources with known edges and on a chain of three SKY130

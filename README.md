@@ -27,7 +27,9 @@ does both. Every device size comes from the hand-analysis sizing code, which
 that `python -m bobfront.sizing.characterise --kit KIT` measures. `make study` runs the
 comparator candidates of the design study on both kits. `make mc
 SAMPLES=N` (200 by default) runs the trip bench over N mismatch samples at tt and writes
-`reports/monte_carlo_trip_sky130.md` with its histogram.
+`reports/monte_carlo_trip_sky130.md` with its histogram. `make trip-step` compares the trip
+bench with its 0.1 ns reference over the trip rows, and `make ci-time` times `.ci/run` on a
+clean clone of HEAD on two cores with an empty HOME and writes `reports/ci_time.md`.
 
 ## What it needs
 
@@ -48,7 +50,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is list
 
 | path | contents |
 |---|---|
-| `bobfront/` | kits, geometry, the Magic writer, primitives, cells, sizing and own checks |
+| `bobfront/` | kits, geometry, the Magic writer, primitives, sizing, cells and own checks, each importing only those before it, and the study runners in `bobfront/studies` |
 | `netlists/` | Jinja2 templates of the cell netlists |
 | `benches/` | Jinja2 templates of the ngspice benches |
 | `signoff/` | sign-off configurations, the locked limits and the list of open items |
