@@ -90,20 +90,28 @@ last column says whether that test or run exists in the repository yet.
        doubled by the pair fault. At 4.3 core-seconds each they take 41 minutes
        on two cores before DRC, LVS and extraction start.
      - ``make build`` is split from ``make signoff``. A fault rebuilds only
-       what its patch touches, for one kit. The trip deck takes 100 ps steps,
-       which costs 0.1 s of CPU a run and moves the trip point by less than
-       0.01 mV. The pair fault is judged by spec:trip_point on the 7 nominal
-       runs per kit.
+       what its patch touches, for one kit. The trip deck's step is relaxed
+       where the ramp is slow, with the trip point held within 1 mV of the
+       0.1 ns result. The pair fault is judged by spec:trip_point on the 7
+       nominal runs per kit.
      - The whole .ci/run timed under ``taskset -c 0,1`` once per release. It
-       must end within the 60-minute limit and is kept under 40 minutes.
-     - Partly. The split of ``make build`` from ``make signoff`` is in place.
-       A clean clone of commit 73048dd, with the trip, delay, noise and
-       blanked benches and the trip row's 280 mismatch runs, ran .ci/run under
-       ``taskset -c 0,1`` with an empty HOME in 36 min 39 s, of which the spec
-       check took 2,139 s. The trip deck costs 9 to 15 s of CPU a run on the
-       netlist extracted with resistance, not the 0.1 s of the plan, which was
-       a schematic figure. SG13G2 will not fit beside it, so the CI time has
-       to be cut before that kit's configuration is added.
+       must end within the 60-minute limit and is kept under 40 minutes, with
+       the SKY130 part at 15 minutes or less.
+     - Met for SKY130. The trip deck now lets its step grow to 1 ns at a
+       truncation-error tolerance of 1. The report "Trip bench at the relaxed
+       step against the 0.1 ns step" (``reports/trip_step_sky130.md``, made
+       by ``make trip-step`` at commit f53682b) puts the relaxed trip point
+       within 0.009 mV of the 0.1 ns deck in all 287 runs of the trip rows,
+       and the summed simulation time fell from 1,838 s to 461 s. The report
+       "CI time on two cores" (``reports/ci_time.md``, made by ``make
+       ci-time``) ran .ci/run on a clean clone of commit 26aa258 under
+       ``taskset -c 0,1`` with an empty HOME: 8 min 45 s in all and exit 0,
+       with 7 min 30 s for the SKY130 signoff run. The trip row's 287 runs
+       took 391 s of the 851 s of simulation and the recharge bench 257 s.
+       In a whole signoff run of commit 17fc4e4 on eight cores, before the
+       change, the trip row took 1,662 s of 2,097 s of simulation. SG13G2's
+       configuration and the pair fault are still to come, and the report is
+       made again with them.
    * - R5
      - A plain 5T comparator cannot meet the delay and current rows together
        on SKY130.

@@ -218,6 +218,9 @@ start-up:
    * - hysteresis
      - 23 (commit c9c2a9f)
 
-The trip row's 280 mismatch runs take most of a whole run. On a clean clone of
-commit 73048dd, .ci/run took 36 min 39 s under ``taskset -c 0,1``, of which the
-spec check took 2,139 s.
+The trip row's 280 mismatch runs took most of a whole run until the trip deck's
+step was relaxed. On a clean clone of commit 73048dd, .ci/run took 36 min 39 s
+under ``taskset -c 0,1``, of which the spec check took 2,139 s. The report "CI
+time on two cores" gives the time of each bench summed over its runs. On a
+clean clone of commit 26aa258 .ci/run took 8 min 45 s there, with 391 s of
+simulation for the trip row's 287 runs and 257 s for the recharge bench's 15.
