@@ -53,7 +53,7 @@ def test_collect_reads_every_run_and_its_time(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda path: (path / "tt_sample_2" / "run.log").write_text("trip_mv = abc\n"), "is not a number"),
     (lambda path: (path / "tt_sample_2" / "run.log").unlink(), "run.log is missing"),
-    (lambda path: (path / "tt_sample_2" / "run.log.cmd").unlink(), "run.log.cmd is missing"),
+    (lambda path: (path / "tt_sample_2" / "run.log.cmd").unlink(), "no run.log.cmd"),
     (lambda path: (path / "tt_sample_2" / "run.log").write_text("No. of Data Rows : 3\n"), "neither trip_mv"),
     (lambda path: (path / "ff_hot").mkdir(), "not a run of a known corner"),
     (lambda path: [item.unlink() for item in (path / "ss_cold_sample_2").iterdir()] and

@@ -56,19 +56,23 @@ class Bench:
     seconds: float
 
 
+def run_seconds(run: Path) -> float:
+    """Time of one signoff run, from its command file to the last line of its log."""
+    command, log = run / "run.log.cmd", run / "run.log"
+    if not command.is_file() or not log.is_file():
+        raise CiTimeError(f"{run} has no run.log.cmd or no run.log")
+    return log.stat().st_mtime - command.stat().st_mtime
+
+
 def benches(spec: Path) -> list[Bench]:
-    """Simulation time of each bench of a signoff run, summed over its runs. A run's time is
-    the time from its command file to the last line of its log."""
+    """Simulation time of each bench of a signoff run, summed over its runs."""
     if not spec.is_dir():
         raise CiTimeError(f"no spec runs in {spec}")
     result = []
     for folder in sorted(path for path in spec.iterdir() if path.is_dir()):
         total, count = 0.0, 0
         for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-            command, log = run / "run.log.cmd", run / "run.log"
-            if not command.is_file() or not log.is_file():
-                raise CiTimeError(f"{run} has no run.log.cmd or no run.log")
-            total += log.stat().st_mtime - command.stat().st_mtime
+            total += run_seconds(run)
             count += 1
         if count == 0:
             raise CiTimeError(f"{folder} holds no runs")

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bobfront import ROOT
+from bobfront.studies.ci_time import CiTimeError, run_seconds
 from bobfront.studies.montecarlo import MonteCarloError, commit, trip_of
 
 # bounds of the relaxed step against the reference
@@ -45,8 +46,7 @@ def corners(limits_file: Path) -> list[str]:
 
 
 def collect(folder: Path, corner_names: list[str], samples: int) -> dict[tuple[str, int], Run]:
-    """Every run of signoff's spec/trip folder, keyed by corner and sample (0 for nominal).
-    The run time is the time from the command file to the last line of the log."""
+    """Every run of signoff's spec/trip folder, keyed by corner and sample (0 for nominal)."""
     if not folder.is_dir():
         raise TripStepError(f"no runs in {folder}")
     name = re.compile(rf"^({'|'.join(map(re.escape, corner_names))})(?:_sample_(\d+))?$")
@@ -55,15 +55,12 @@ def collect(folder: Path, corner_names: list[str], samples: int) -> dict[tuple[s
         match = name.match(path.name)
         if not match:
             raise TripStepError(f"{path} is not a run of a known corner")
-        command, log = path / "run.log.cmd", path / "run.log"
         try:
-            trip, reason = trip_of(log)
-        except MonteCarloError as error:
+            trip, reason = trip_of(path / "run.log")
+            seconds = run_seconds(path)
+        except (MonteCarloError, CiTimeError) as error:
             raise TripStepError(str(error)) from None
-        if not command.is_file():
-            raise TripStepError(f"{command} is missing")
-        runs[match.group(1), int(match.group(2) or 0)] = Run(trip, reason,
-                                                             log.stat().st_mtime - command.stat().st_mtime)
+        runs[match.group(1), int(match.group(2) or 0)] = Run(trip, reason, seconds)
     wanted = {(corner, sample) for corner in corner_names for sample in range(samples + 1)}
     if set(runs) != wanted:
         missing = sorted(wanted - set(runs))
