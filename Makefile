@@ -7,7 +7,7 @@ KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/frontend_$(kit).toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build signoff test setup clean mc study trip-step ci-time
+.PHONY: all build signoff test setup clean mc study attempt2 corners trip-step ci-time
 
 all: build signoff
 
@@ -45,6 +45,15 @@ ci-time: setup
 # the comparator candidates on both kits, with the extracted tile's wiring, into reports/
 study: build
 	$(PY) -m bobfront.studies.comparator --kits sky130 sg13g2
+
+# the attempt-2 comparator on both kits at every corner, with mismatch, into reports/
+attempt2: build
+	$(PY) -m bobfront.studies.attempt2 --kits sky130 sg13g2 --jobs $(JOBS)
+JOBS ?= 4
+
+# the sizing code's gate-voltage tables at every locked corner, from the kits' models
+corners: setup
+	$(foreach kit,sky130 sg13g2,$(PY) -m bobfront.sizing.corners --kit $(kit) &&) true
 
 test: setup
 	$(PY) -m pytest -q

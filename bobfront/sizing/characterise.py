@@ -95,14 +95,15 @@ class Setup:
 SETUPS = {
     "sky130": Setup(
         library="sky130A/libs.tech/combined/sky130.lib.spice",
-        sections={"tt": "tt", "ss": "ss", "ff": "ff", "mismatch": "tt_mm"},
+        sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs", "mismatch": "tt_mm"},
         internal="m",
         lengths=(0.15, 0.5),
         models="sky130.lib.spice sections tt, ss and ff (their FET cards), tt_mm for mismatch",
     ),
     "sg13g2": Setup(
         library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-        sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "mismatch": "mos_tt_mismatch"},
+        sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs",
+                  "mismatch": "mos_tt_mismatch"},
         internal="n",
         lengths=(0.13, 0.5),
         models="cornerMOSlv.lib sections mos_tt, mos_ss and mos_ff, mos_tt_mismatch for mismatch",
