@@ -107,13 +107,13 @@ def test_corner_table_needs_a_rising_current():
 def test_mirror_is_the_narrowest_that_keeps_the_headroom(design, tables):
     point = {name: attempt2.operating_points(tables, name, design.table, 0.13, "TAIL") for name in tables.data}
     worst = min(value["tail_less_n1_rest_mv"] for value in point.values())
-    assert worst >= attempt2.HEADROOM * 1e3
+    assert worst >= attempt2.HEADROOM["sky130"] * 1e3
     kind, width, length, fingers = design.table["MN1"]
     assert width / length >= attempt2.MIRROR_ASPECT_MIN
     narrower = dict(design.table, MN1=(kind, width - 20, length, fingers))
     worst = min(attempt2.operating_points(tables, name, narrower, 0.13, "TAIL")["tail_less_n1_rest_mv"]
                 for name in tables.data)
-    assert worst < attempt2.HEADROOM * 1e3
+    assert worst < attempt2.HEADROOM["sky130"] * 1e3
 
 
 def test_pfets_off_while_blanked_are_long(design):

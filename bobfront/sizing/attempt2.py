@@ -33,7 +33,9 @@ PAIR_LENGTH = 400
 PAIR_FINGERS = 2
 MIRROR_LENGTH = 600
 MIRROR_ASPECT_MIN = 0.5     # design review R22
-HEADROOM = 0.150            # TAIL less N1 at rest, at every corner (R22)
+# TAIL less N1 at rest, at every corner (R22): on SG13G2 the pair's saturation voltage at rest
+# reaches 211 mV (the PSP model's vdss in the SG13G2 headroom runs), so it needs more
+HEADROOM = {"sky130": 0.150, "sg13g2": 0.210}
 PULLUP = (1000, 2000)       # one pull-up finger, slave of VBP: the replica has one, the gate two
 GATE_UNIT = (1000, 300)     # the gate's input device per finger, and its replica
 GATE_FINGERS = 2
@@ -341,7 +343,7 @@ def size(kit_name: str) -> Design:
     table["MKR"] = ("nmos", *GATE_UNIT, 1)
     table["MKN"] = ("nmos", *GATE_UNIT, GATE_FINGERS)
 
-    # mirror: the smallest W/L at the mirror length that leaves HEADROOM at every corner
+    # mirror: the smallest W/L at the mirror length that leaves the headroom at every corner
     table["MFL"] = table["MRT"]
     table["MCR"] = ("nmos", REPLICA_CLAMP_WIDTH, CLAMP_LENGTH, 1)
     table["MCL"] = table["MCR"]
@@ -350,7 +352,7 @@ def size(kit_name: str) -> Design:
     for corner in tables.data:
         i_corner = slave_current(tables, corner, table["MBIAS"], table["MT"])
         tail_rest, _, _ = pair_split(tables, corner, table["MP1"], i_corner, 0.0, vref, well)
-        allowed = tables.density(corner, "nmos", MIRROR_LENGTH, tail_rest - HEADROOM)
+        allowed = tables.density(corner, "nmos", MIRROR_LENGTH, tail_rest - HEADROOM[kit_name])
         w_mirror = max(w_mirror, _snap(i_corner / 2 / allowed * MIRROR_LENGTH, grid))
     table["MN1"] = table["MN2"] = table["MND"] = ("nmos", w_mirror, MIRROR_LENGTH, 1)
 

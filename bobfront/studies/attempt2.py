@@ -174,7 +174,9 @@ let n1_rest_v = v(xdut.n1)
 let out_rest_v = v(xdut.out)
 let replica_v = v(xdut.rx)
 let active_ua = -i(Vdd) * 1e6
-print tail_rest_v n1_rest_v out_rest_v replica_v active_ua
+let start_rest_v = v(START)
+let mp1_vdsat_rest_v = abs({{ saturation }})
+print tail_rest_v n1_rest_v out_rest_v replica_v active_ua start_rest_v mp1_vdsat_rest_v
 ac lin 1 1meg 1meg
 let c_anode_ff = -imag(i(Vanode)) / (2 * 3.14159265 * 1e6) * 1e15
 print c_anode_ff
@@ -185,9 +187,10 @@ alter Vanode dc = $anode_v
 op
 let tail_trip_v = v(xdut.tail)
 let n1_trip_v = v(xdut.n1)
+let mp1_vdsat_trip_v = abs({{ saturation }})
 let trip_dc_mv = $anode_v * 1000
 let threshold_v = $gate_v
-print tail_trip_v n1_trip_v trip_dc_mv threshold_v
+print tail_trip_v n1_trip_v mp1_vdsat_trip_v trip_dc_mv threshold_v
 .endc
 
 .end
@@ -199,12 +202,17 @@ Vblank BLANK 0 {vdd}
 Vclk CLK 0 {vdd}
 Xdut ANODE VQ VREF VBP BLANK CLK START VDD 0 spad_frontend
 Cstart START 0 10f
-.nodeset v(START)={{ "{vdd}" if state == "high" else "0" }} v(xdut.start_b)={{ "0" if state == "high" else "{vdd}" }}
+* The latch is bistable, and an operating point that falls back to gmin stepping ignores
+* nodesets and can land on its metastable point. The initial conditions hold it in the state
+* wanted while the operating point is found, and the transient then lets it go.
+.ic v(START)={{ "{vdd}" if state == "high" else "0" }} v(xdut.start_b)={{ "0" if state == "high" else "{vdd}" }}
 .control
 set num_threads=1
-op
-let blanked_na = -i(Vdd) * 1e9
-let start_v = v(START)
+tran 0.1n 20n
+meas tran supply_a find i(Vdd) at=19n
+meas tran start_level find v(START) at=19n
+let blanked_na = -supply_a * 1e9
+let start_v = start_level
 print blanked_na start_v
 .endc
 
@@ -247,7 +255,8 @@ DECKS = {"gate_copy.j2": GATE_COPY, "drive.j2": DRIVE, "armed.j2": ARMED, "a2_de
 KINDS = {
     "delay": ("a2_delay.spice.j2", ["detect_ps", "comparator_ps", "t_tail_ps", "t_out_ps", "t_gate_ps", "t_logic_ps"]),
     "levels": ("a2_levels.spice.j2", ["tail_rest_v", "n1_rest_v", "out_rest_v", "replica_v", "active_ua",
-                                      "c_anode_ff", "tail_trip_v", "n1_trip_v", "trip_dc_mv", "threshold_v"]),
+                                      "start_rest_v", "mp1_vdsat_rest_v", "c_anode_ff", "tail_trip_v", "n1_trip_v",
+                                      "mp1_vdsat_trip_v", "trip_dc_mv", "threshold_v"]),
     "hysteresis": ("hysteresis.spice.j2", ["trip_up_mv", "release_mv", "hysteresis_mv"]),
     "noise": ("noise.spice.j2", ["gate_mv", "out_mv", "vn_in_mv"]),
     "blanked_low": ("a2_blanked.spice.j2", ["blanked_na", "start_v"]),
@@ -257,6 +266,14 @@ KINDS = {
 }
 NOMINAL = ("delay", "levels", "hysteresis", "noise", "blanked_low", "blanked_high", "trip", "gap")
 DRAWN = ("trip", "gap")
+
+# MP1's saturation voltage as each kit's model gives it
+SATURATION = {"sky130": "vdsat", "sg13g2": "vdss"}
+
+
+def saturation_probe(kit: kits.Kit) -> str:
+    internal = characterise.setup_of(kit.name).internal
+    return f"@{internal}.xdut.xmp1.{internal}{kit.device('pmos')}[{SATURATION[kit.name]}]"
 
 
 def bench(kind: str, kit: kits.Kit, table: dict) -> str:
@@ -268,7 +285,8 @@ def bench(kind: str, kit: kits.Kit, table: dict) -> str:
 
     state = {"blanked_low": "low", "blanked_high": "high"}.get(kind, "")
     try:
-        text = environment.get_template(KINDS[kind][0]).render(kit=kit, dev=dev, state=state)
+        text = environment.get_template(KINDS[kind][0]).render(kit=kit, dev=dev, state=state,
+                                                               saturation=saturation_probe(kit))
     except (jinja2.TemplateError, KitError, TemplateError) as error:
         raise StudyError(f"bench {kind}: {error}") from None
     if kind == "noise":
@@ -332,7 +350,11 @@ def measure(run: Run, cell: Cell, point) -> dict:
         values["devices"] = device_noise(run.folder / "devices.txt")
         return values
     log = simulate(run, deck(run, cell, point))
-    return read_values(log, kind_names, where)
+    values = read_values(log, kind_names, where)
+    # an operating point that lands on the latch's metastable point draws current through both gates
+    if run.kind == "levels" and 0.1 * point.vdd < values["start_rest_v"] < 0.9 * point.vdd:
+        raise StudyError(f"{where}: START rests at {values['start_rest_v']:.3f} V, between the rails")
+    return values
 
 
 @dataclass
@@ -431,7 +453,7 @@ def kit_tables(result: Result, kit_name: str) -> list[str]:
     names = [name for (kit, name) in result.corners if kit == kit_name]
     lines = ["| corner | delay (ps) | comparator / reader / logic (ps) | trip (mV) | release (mV) | hysteresis (mV) "
              "| noise (mV) | active (uA) | blanked, START low / high (nA) | gap (mV) | TAIL less N1, rest / trip (mV) "
-             "| C into ANODE (fF) |", "|---" * 12 + "|"]
+             "| MP1 VDS less VDSAT, rest / trip (mV) | C into ANODE (fF) |", "|---" * 13 + "|"]
     for name in names:
         point = result.points[kit_name, name]
         delay, levels, hysteresis = point["delay"], point["levels"], point["hysteresis"]
@@ -442,7 +464,10 @@ def kit_tables(result: Result, kit_name: str) -> list[str]:
             f"{hysteresis['hysteresis_mv']:.1f} | {number(noise, 2)} | {levels['active_ua']:.2f} | "
             f"{point['blanked_low']['blanked_na']:.1f} / {point['blanked_high']['blanked_na']:.1f} | "
             f"{point['gap']['gap_mv']:.1f} | {(levels['tail_rest_v'] - levels['n1_rest_v']) * 1e3:.0f} / "
-            f"{(levels['tail_trip_v'] - levels['n1_trip_v']) * 1e3:.0f} | {levels['c_anode_ff']:.1f} |")
+            f"{(levels['tail_trip_v'] - levels['n1_trip_v']) * 1e3:.0f} | "
+            f"{(levels['tail_rest_v'] - levels['n1_rest_v'] - levels['mp1_vdsat_rest_v']) * 1e3:.0f} / "
+            f"{(levels['tail_trip_v'] - levels['n1_trip_v'] - levels['mp1_vdsat_trip_v']) * 1e3:.0f} | "
+            f"{levels['c_anode_ff']:.1f} |")
     lines += ["", f"Mismatch, {result.samples} samples (seeds 2 to {result.samples + 1}):", "",
               "| corner | chosen as | trip mean / sigma (mV) | trip mean - 3 sigma to + 3 sigma (mV) "
               "| gap mean / sigma (mV) | gap mean - 3 sigma (mV) |", "|---" * 6 + "|"]
