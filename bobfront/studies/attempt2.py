@@ -540,9 +540,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--out", type=Path, default=REPORT)
     parser.add_argument("--runs", type=Path, default=RUNS, help=f"scratch folder (default {RUNS})")
-    parser.add_argument("--corners", nargs="+", help="a subset of the corners, for a first look; the report needs all")
+    parser.add_argument("--corners", nargs="+", help="a subset of the corners, for a first look")
+    parser.add_argument("--fast-ff", type=float, default=FAST_FF,
+                        help=f"wiring on each fast node in fF (default {FAST_FF:g}), to see the margin of the budget")
     args = parser.parse_args(argv)
     start = time.monotonic()
+    global FAST_FF
+    FAST_FF = args.fast_ff
     command = shlex.join(["python", "-m", "bobfront.studies.attempt2", *argv])
     try:
         result = study(list(dict.fromkeys(args.kits)), args.samples, args.jobs, args.runs, args.corners)
