@@ -63,8 +63,8 @@ def render(kit: kits.Kit, table: dict, well: str, probe_out: bool = False, feedb
         raise StudyError(f"{TEMPLATE}: {error}") from None
 
 
-def add_wiring(text: str, sums: dict[str, float]) -> str:
-    """4 fF on each fast node, the extracted tile's sum on every other net it has, 1 fF on the rest."""
+def add_wiring(text: str, sums: dict[str, float], fast_ff: float = FAST_FF) -> str:
+    """fast_ff on each fast node, the extracted tile's sum on every other net it has, 1 fF on the rest."""
     cell = nets(text)
     missing = [node for node in attempt2.FAST_NODES if node.lower() not in cell]
     if missing:
@@ -74,13 +74,13 @@ def add_wiring(text: str, sums: dict[str, float]) -> str:
     for net, spelling in sorted(cell.items()):
         if net == GROUND.lower():
             continue
-        value = FAST_FF if net in fast else sums.get(net, NEW_NET_FF)
+        value = fast_ff if net in fast else sums.get(net, NEW_NET_FF)
         cards.append(f"CWIRE_{spelling} {spelling} {GROUND} {value:.4g}f")
-    return add_lines(text, f"wiring: {FAST_FF:g} fF on each fast node, the extracted SKY130 tile's sums elsewhere, "
+    return add_lines(text, f"wiring: {fast_ff:g} fF on each fast node, the extracted SKY130 tile's sums elsewhere, "
                            f"{NEW_NET_FF:g} fF on the nets the tile lacks", cards)
 
 
-def candidate(kit_name: str, sums: dict[str, float]) -> Cell:
+def candidate(kit_name: str, sums: dict[str, float], fast_ff: float = FAST_FF) -> Cell:
     kit = kits.load(kit_name)
     design = attempt2.size(kit_name)
     well = design.notes["pair_well"]
@@ -91,8 +91,7 @@ def candidate(kit_name: str, sums: dict[str, float]) -> Cell:
     # where the feedback is on. With MFS's gate on VDD only the armed branch is left, and up to
     # the threshold MFS is off on that branch anyway, so the circuit is the same there.
     quiet = render(kit, design.table, well, feedback_gate="VDD")
-    return Cell(kit_name, add_wiring(plain, sums), add_wiring(probed, sums), add_wiring(quiet, sums), design.table,
-                well)
+    return Cell(kit_name, *(add_wiring(text, sums, fast_ff) for text in (plain, probed, quiet)), design.table, well)
 
 
 # benches of the study; the project's benches run as they are, with the reader's copy swapped
@@ -361,6 +360,7 @@ def measure(run: Run, cell: Cell, point) -> dict:
 class Result:
     kits: list
     samples: int
+    fast_ff: float
     points: dict = field(default_factory=dict)      # (kit, corner) -> kind -> values
     drawn: dict = field(default_factory=dict)       # (kit, corner) -> kind -> {seed: value}
     designs: dict = field(default_factory=dict)
@@ -402,16 +402,17 @@ def worst_corners(points: dict, kit_name: str, corner_names: list[str]) -> dict:
     return {"trip": trip_corner, "gap": gap_corner}
 
 
-def study(kit_names: list[str], samples: int, jobs: int, folder: Path, only: list[str] | None = None) -> Result:
+def study(kit_names: list[str], samples: int, jobs: int, folder: Path, only: list[str] | None = None,
+          fast_ff: float = FAST_FF) -> Result:
     if folder.resolve().is_relative_to(ROOT):
         raise StudyError(f"the run folder {folder} lies inside the repository")
     if samples < 2:
         raise StudyError("a spread needs at least 2 samples")
     sums = wiring.parse(TILE)
-    result = Result(kit_names, samples)
+    result = Result(kit_names, samples, fast_ff)
     cells = {}
     for kit_name in kit_names:
-        cells[kit_name] = candidate(kit_name, sums)
+        cells[kit_name] = candidate(kit_name, sums, fast_ff)
         result.designs[kit_name] = attempt2.size(kit_name)
         for name in result.designs[kit_name].corners:
             if only is None or name in only:
@@ -521,7 +522,7 @@ def kit_tables(result: Result, kit_name: str) -> list[str]:
 def report(result: Result, command: str, revision: str) -> str:
     lines = ["# Attempt-2 comparator on both kits", "",
              f"Written by `{command}` at commit {revision}. Schematic of netlists/spad_frontend_attempt2.spice.j2 "
-             f"with the sizes of bobfront.sizing.attempt2, {FAST_FF:g} fF on each of "
+             f"with the sizes of bobfront.sizing.attempt2, {result.fast_ff:g} fF on each of "
              f"{', '.join(attempt2.FAST_NODES)}, the extracted SKY130 tile's wiring sums on every other net it has "
              f"and {NEW_NET_FF:g} fF on the nets it lacks (VCL, RT, RX, FB); SG13G2 carries the same wiring as an "
              "estimate. Coupling is counted to ground.", ""]
@@ -545,11 +546,9 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"wiring on each fast node in fF (default {FAST_FF:g}), to see the margin of the budget")
     args = parser.parse_args(argv)
     start = time.monotonic()
-    global FAST_FF
-    FAST_FF = args.fast_ff
     command = shlex.join(["python", "-m", "bobfront.studies.attempt2", *argv])
     try:
-        result = study(list(dict.fromkeys(args.kits)), args.samples, args.jobs, args.runs, args.corners)
+        result = study(list(dict.fromkeys(args.kits)), args.samples, args.jobs, args.runs, args.corners, args.fast_ff)
         text = report(result, command, commit())
     except (StudyError, KitError, TemplateError, wiring.WiringError, characterise.CharacteriseError) as error:
         args.out.unlink(missing_ok=True)
