@@ -16,6 +16,10 @@ at every corner. This document records the attempt as the first of the three
 that the row needs before it may stand unmet at a release, and it says what the
 next attempt changes.
 
+The second attempt, a comparator whose output rests just below the reader's
+threshold, is a candidate of the study so far. Its section below gives its
+design, its figures on both kits and the sizes that its tile must draw.
+
 Where the delay goes
 --------------------
 
@@ -400,6 +404,548 @@ tile's: OUT 7.37 to 7.77 fF, N1 8.60 to 9.40 fF, TAIL 13.85 to 12.92 fF, OUT_B
 4.19 to 3.51 fF and SET_B 3.21 to 3.22 fF, first tile to this one. The
 document "Front-end layout" gives the budgets.
 
+Attempt 2: OUT held just below the reader's threshold
+------------------------------------------------------
+
+Attempt 1 spent most of its time moving OUT about 0.7 V from near VSS to the
+skewed gate's threshold with the few microamps that the pair steers. Attempt 2
+keeps the pair as the first stage and holds OUT at rest a fixed gap below the
+threshold of the gate that reads it, so that a detection has to move OUT by
+the gap and a little more.
+
+The candidate is ``netlists/spad_frontend_attempt2.spice.j2``, with every
+size from ``bobfront/sizing/attempt2.py``. The main template and the tile stay
+those of attempt 1 until the candidate is drawn. The devices that differ from
+attempt 1 are these:
+
+.. list-table:: Attempt-2 devices
+   :header-rows: 1
+
+   * - Device
+     - Role
+   * - MCL
+     - Clamp from N1 to OUT, gate VCL. At rest it passes half the pair's
+       imbalance into OUT, which holds OUT below the reader's threshold.
+   * - MRT, MRE, MCR, MKR
+     - Replica branch that makes VCL. One pull-up finger on VBP feeds a copy
+       of the clamp over a copy of the reader's input device. MRE opens the
+       branch while blanked.
+   * - MKP, MKN
+     - The reader, a pseudo-NMOS gate. MKP is two pull-up fingers on VBP,
+       MKN two fingers of the replica's input device, so MKN sits at the
+       replica's current density at its threshold.
+   * - MFL, MFS
+     - Feedback onto OUT, a pull-up limited by MFL and switched by D1. It
+       holds OUT high once the edge has passed, which gives the hysteresis,
+       and lets go when the anode falls below the release point.
+   * - MEP, MSN, MLAP
+     - The edge inverter's pull-up, the pulser's pull-downs and the latch's
+       START pull-up, sized for the critical edge.
+
+The gap is set as a current-density ratio. With OUT at the reader's
+threshold, MCL has the gate-source voltage of its replica, so it carries the
+replica's density times its own W/L. The pair must then hold twice that
+current as an imbalance, which puts the trip point below VREF by twice the
+clamp's current over the pair's gm. The sizing code picks the clamp's width
+for a 6 mV shift at tt, and the gap follows (about 140 mV on both kits). A
+smaller shift target makes the gap larger, and the delay barely changed over
+gaps from 85 to 150 mV (variants H, C and G below).
+
+Every pfet that is off while blanked (MTE, MRE, MFS, MEP, MD2P, MSP, MLAP,
+MLBP and MIBP) is drawn at 0.18 µm, where pfet_01v8 leaks 0.73 nA/µm at
+ff_hot against 48 nA/µm at 0.15 µm. The mirror is 0.6 µm long and takes the
+narrowest width that leaves TAIL − N1 of 150 mV at rest at every corner on
+SKY130. On SG13G2 the pair's n-well sits on VDD, where body effect lifts TAIL
+into the tail's spare room, and the mirror leaves 210 mV, because MP1's
+saturation voltage at rest reaches 211 mV there. The well is the one place
+where the template takes a kit parameter. With the well on TAIL on SG13G2
+(``python -m bobfront.studies.attempt2 --kits sg13g2 --samples 2 --pair-well
+TAIL``), the same rule asks for a 15.6/0.6 µm mirror, W/L 26, which leaves
+the clamp 73 mV at ff_hot (N1 at 135 mV and OUT at 62 mV at rest), and the
+study stops there because the delay deck finds no fall of OUT_B.
+
+Sizing and its predictions
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m bobfront.sizing.attempt2 --kit KIT`` prints the table and its
+predictions at every locked corner. Besides the tt kit data of attempt 1, it
+reads gate-voltage tables of both device types at every locked corner, at six
+lengths and two body voltages, with the off current at the whole supply.
+``python -m bobfront.sizing.corners --kit KIT`` (``make corners``) writes them
+into ``bobfront/sizing/data/KIT_corners.json`` from the kits' own models.
+
+From those tables the code predicts, at every corner, the rest and trip levels
+of TAIL, N1, OUT and VCL, the gap, the clamp's trip shift, TAIL − N1 at rest
+and at the trip, the hysteresis and the active current. At tt and ss_cold it
+splits the delay into four terms:
+
+* TAIL climbs to where MP2 takes the tail, less what the step lifts it through
+  MP1's gate capacitance.
+* OUT climbs the gap with MP2's current, while MN2 follows N1 down and the
+  clamp still feeds OUT until it lets go.
+* The reader's current grows by e for every n·UT that OUT passes its
+  threshold, until it has pulled OUT_B to half supply.
+* EDGE, SET_B and START switch, each driver's input taken at 0.8 of the supply
+  on average while its output swings.
+
+It also predicts the input noise by device at tt and the leakage of every
+device that is off while blanked, with START low and with START high.
+``tests/test_attempt2.py`` compares each kind with the SKY130 schematic at tt
+(the leakage at ff_hot):
+
+.. list-table:: Predictions against simulation, SKY130 at tt (commit 47bafca)
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Test band
+   * - Rest gap (mV)
+     - 137.1
+     - 146.5
+     - × 1.5
+   * - Trip shift, DC (mV)
+     - −6.0
+     - −8.4
+     - × 2, negative
+   * - TAIL − N1 at rest / at the trip (mV)
+     - 245 / 330
+     - 271 / 354
+     - × 1.3
+   * - TAIL term / OUT term (ps)
+     - 167 / 285
+     - 141 / 310
+     - × 2
+   * - Reader / edge, pulser and latch (ps)
+     - 377 / 186
+     - 530 / 221
+     - × 2
+   * - Noise, total (mV)
+     - 1.38
+     - 1.18
+     - × 1.5
+   * - Noise of MN1 and MN2 / MP1 and MP2 (mV)
+     - 1.04 / 0.88
+     - 0.93 / 0.65
+     - × 2
+   * - Hysteresis (mV)
+     - 27.3
+     - 37.3
+     - × 2
+   * - Blanked at ff_hot, START low / high (nA)
+     - 9.2 / 6.3
+     - 8.6 / 7.2
+     - × 2
+
+How it was judged
+~~~~~~~~~~~~~~~~~
+
+``python -m bobfront.studies.attempt2 --kits sky130 sg13g2`` (``make
+attempt2``) runs the candidate's schematic with 4 fF on each of TAIL, N1, OUT,
+OUT_B, EDGE and SET_B, the extracted SKY130 tile's wiring sum on every other
+net that the tile has, and 1 fF on the four nets it lacks (VCL, RT, RX, FB).
+SG13G2 has no tile yet and carries the same wiring. At each corner it runs the
+project's hysteresis and trip benches and its noise bench with the reader's
+copy made pseudo-NMOS, and decks of its own for the delay terms, the rest and
+trip levels with MP1's saturation voltage, the blanked current with the latch
+held in either state, the gap, and the capacitance into ANODE at 1 MHz. The
+gap deck forces OUT through a switch to find the reader's own threshold, so
+each mismatch sample has its own. It then runs 40 mismatch samples of the
+trip and the gap at tt, at the corner whose nominal trip lies nearest an edge
+of the window, and at the corner with the least gap.
+
+The DC searches of the noise and levels decks fall back to gmin stepping,
+which ignores their nodesets, and on SG13G2 at ss_cold they landed on the
+branch where the feedback is on, with OUT 87 mV below the threshold. Those two
+decks therefore run the candidate with MFS's gate on VDD. Up to the threshold
+MFS is off on the armed branch anyway, so the circuit there is the same. The
+project's noise bench has the same weakness, which the tile's signoff run must
+answer.
+
+Results
+~~~~~~~
+
+From the report "Attempt-2 comparator on both kits"
+(``reports/comparator_attempt2.md``), commit 47bafca:
+
+.. list-table:: Attempt 2 on SKY130, schematic with 4 fF per fast node
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ps)
+     - Comparator / reader / logic (ps)
+     - Trip / release (mV)
+     - Noise (mV)
+     - Active (µA)
+     - Gap (mV)
+     - TAIL − N1, rest (mV)
+     - MP1 VDS − VDSAT, rest (mV)
+   * - tt
+     - 1202
+     - 451 / 530 / 221
+     - 123.0 / 85.5
+     - 1.18
+     - 13.41
+     - 146.5
+     - 271
+     - 138
+   * - ss_hot
+     - 1435
+     - 545 / 597 / 293
+     - 122.9 / 80.9
+     - 1.47
+     - 13.07
+     - 167.6
+     - 183
+     - 37
+   * - ss_cold
+     - 1261
+     - 513 / 438 / 310
+     - 128.6 / 95.4
+     - 0.92
+     - 12.40
+     - 181.2
+     - 352
+     - 234
+   * - ff_hot
+     - 1215
+     - 456 / 607 / 153
+     - 119.5 / 78.2
+     - 1.42
+     - 13.73
+     - 143.1
+     - 196
+     - 51
+   * - ff_cold
+     - 995
+     - 376 / 454 / 165
+     - 123.9 / 92.0
+     - 0.89
+     - 13.66
+     - 127.7
+     - 366
+     - 250
+   * - sf
+     - 1212
+     - 436 / 533 / 243
+     - 121.6 / 83.7
+     - 1.20
+     - 13.25
+     - 135.9
+     - 363
+     - 232
+   * - fs
+     - 1201
+     - 467 / 531 / 203
+     - 124.0 / 87.0
+     - 1.17
+     - 13.57
+     - 157.5
+     - 180
+     - 44
+
+.. list-table:: Attempt 2 on SG13G2, schematic with the same wiring
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ps)
+     - Comparator / reader / logic (ps)
+     - Trip / release (mV)
+     - Noise (mV)
+     - Active (µA)
+     - Gap (mV)
+     - TAIL − N1, rest (mV)
+     - MP1 VDS − VDSAT, rest (mV)
+   * - tt
+     - 1530
+     - 591 / 700 / 239
+     - 125.3 / 85.3
+     - 1.18
+     - 12.64
+     - 142.8
+     - 243
+     - 67
+   * - ss_hot
+     - 1850
+     - 715 / 770 / 365
+     - 125.5 / 81.4
+     - 1.43
+     - 12.35
+     - 163.9
+     - 226
+     - 30
+   * - ss_cold
+     - 1531
+     - 591 / 587 / 352
+     - 131.0 / 95.8
+     - 0.95
+     - 12.20
+     - 151.2
+     - 208
+     - 58
+   * - ff_hot
+     - 1543
+     - 581 / 828 / 135
+     - 116.8 / 72.3
+     - 1.38
+     - 13.09
+     - 124.9
+     - 263
+     - 64
+   * - ff_cold
+     - 1274
+     - 485 / 637 / 151
+     - 125.6 / 89.5
+     - 0.93
+     - 12.94
+     - 121.3
+     - 250
+     - 96
+   * - sf
+     - 1536
+     - 608 / 709 / 219
+     - 126.2 / 85.9
+     - 1.18
+     - 12.71
+     - 149.2
+     - 199
+     - 21
+   * - fs
+     - 1524
+     - 574 / 693 / 257
+     - 124.4 / 84.4
+     - 1.17
+     - 12.58
+     - 136.3
+     - 286
+     - 111
+
+.. list-table:: Mismatch, 40 samples (seeds 2 to 41), same run
+   :header-rows: 1
+
+   * - Kit, corner
+     - Chosen as
+     - Trip mean / σ (mV)
+     - Trip mean ± 3σ (mV)
+     - Gap mean / σ (mV)
+     - Gap mean − 3σ (mV)
+   * - SKY130, tt
+     - typical
+     - 122.4 / 9.6
+     - 93.5 to 151.3
+     - 145.9 / 19.1
+     - 88.6
+   * - SKY130, ff_hot
+     - worst trip
+     - 118.8 / 10.1
+     - 88.4 to 149.1
+     - 142.5 / 19.2
+     - 84.9
+   * - SKY130, ff_cold
+     - least gap
+     - 123.2 / 9.7
+     - 94.1 to 152.2
+     - 127.0 / 19.0
+     - 70.0
+   * - SG13G2, tt
+     - typical
+     - 125.0 / 6.8
+     - 104.6 to 145.4
+     - 141.6 / 8.9
+     - 115.1
+   * - SG13G2, ff_hot
+     - worst trip
+     - 116.2 / 6.8
+     - 95.8 to 136.7
+     - 123.7 / 7.5
+     - 101.3
+   * - SG13G2, ff_cold
+     - least gap
+     - 125.2 / 7.2
+     - 103.7 to 146.8
+     - 120.2 / 8.8
+     - 93.7
+
+In the same run the hysteresis is 31.7 to 42.0 mV on SKY130 and 35.0 to
+44.6 mV on SG13G2, at least 28 times the noise at every corner. The blanked
+current is at most 8.6 nA on SKY130 and 50.4 nA on SG13G2 (ff_hot, START
+low), and the capacitance into ANODE at rest is 12.4 to 14.8 fF and 16.3 to
+17.4 fF, within the 20 fF of the plan. On the SKY130 schematic at tt the
+noise comes mostly from the mirror: MN2 0.75 mV, MN1 0.55 mV, MP1 0.49 mV,
+MP2 0.44 mV and the clamp 0.27 mV, input-referred.
+
+Every row but the detection delay holds on both kits at every corner. The
+delay is 995 to 1435 ps on SKY130 and 1274 to 1850 ps on SG13G2, two to four
+times the row, on a schematic that has no extraction yet.
+
+Why the delay row stays out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold on SKY130 the comparator half takes 513 ps and the reader, edge,
+pulser and latch 748 ps, against 250 ps each. The reader term is the largest.
+OUT rises past the threshold at its slope s = I_net / C_OUT, about 0.4 mV/ps
+at tt, and the reader's current grows by e for every n·UT (about 38 mV) of
+it, so the reader needs (n·UT / s) · ln(C_OUT_B · VDD / 2 · s / (I_pu · n·UT)),
+three to four e-folds of about 95 ps. Halving it needs twice the slope, about 12 µA of
+net current into OUT's 10 fF, and the tail gets 11 µA of the 15 µA row. A
+smaller gap does not help, because the reader then starts from a higher rest
+current and the term grows (variant H). The feedback cannot act sooner either.
+Switched from OUT_B instead of D1 it gained nothing in scratch runs of an
+earlier hand netlist of this topology (1319, 1316 and 1311 ps at tt with the
+feedback from OUT_B, from D1 and none), and it put a fold of the DC transfer at
+the reader's threshold, where the noise bench must bias OUT.
+
+Variants tried on SKY130
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row ran the study at tt with 40 mismatch samples, with the sizing code's
+constants changed as listed, before commit 21bc334. The gap deck of those runs
+pushed current into OUT and has since been replaced, so no gap is quoted.
+
+.. list-table:: Variants at tt on the SKY130 schematic with 4 fF per fast node
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - Delay (ps)
+     - Trip σ (mV)
+     - Noise (mV)
+   * - A
+     - pair 2 × 2.99/0.3 µm, clamp pair at 0.3 µm, 10 mV shift
+     - 1103
+     - 13.9
+     - 1.26
+   * - B
+     - A, mirror 1.2 µm long
+     - 1192
+     - 12.6
+     - 1.41
+   * - C
+     - A, clamp pair at 0.6 µm
+     - 1157
+     - 11.8
+     - 1.25
+   * - D
+     - C, reader unit 1/0.6 µm
+     - 1393
+     - 11.0
+     - 1.25
+   * - E
+     - C, reader unit 2/0.6 µm
+     - 1523
+     - 10.8
+     - 1.25
+   * - F
+     - C, pair 0.4 µm long
+     - 1192
+     - 10.6
+     - 1.21
+   * - G
+     - C, 6 mV shift
+     - 1175
+     - 11.0
+     - 1.22
+   * - H
+     - C, 15 mV shift
+     - 1159
+     - 13.1
+     - 1.28
+   * - I (chosen)
+     - F and G, edge pull-up 3 µm, pulser pull-downs 1.5 µm
+     - 1202
+     - 9.6
+     - 1.18
+   * - J
+     - I, three pull-up fingers in the reader
+     - 1229
+     - 9.2
+     - 1.17
+
+A's trip spread puts mean − 3σ below 80 mV, and the clamp pair and the pair
+at their longer lengths bring it inside the window at a cost of about 100 ps.
+The reader's input unit sets both the gap's spread and OUT's capacitance, so
+it stays at 1/0.3 µm.
+
+Sizes for the tile, and its margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tile of the next part draws the sizing code's table. The devices that
+differ from attempt 1 are these (finger W/L in µm, times fingers):
+
+.. list-table:: Attempt-2 sizes
+   :header-rows: 1
+
+   * - Device
+     - SKY130
+     - SG13G2
+   * - MT
+     - 1.46/1 × 3
+     - 1.46/1 × 3
+   * - MP1, MP2 (MPD one finger)
+     - 3.98/0.4 × 2
+     - 2.19/0.4 × 2, n-well on VDD
+   * - MN1, MN2, MND
+     - 1.01/0.6
+     - 1.97/0.6
+   * - MCL / MCR
+     - 0.88/0.6 / 4/0.6
+     - 0.77/0.6 / 4/0.6
+   * - MKN / MKR
+     - 1/0.3 × 2 / 1/0.3
+     - 1/0.3 × 2 / 1/0.3
+   * - MKP / MRT / MFL
+     - 1/2 × 2 / 1/2 / 1/2 × 2
+     - 1/2 × 2 / 1/2 / 1/2 × 2
+   * - MFS, MRE, MTE
+     - 0.42/0.18, 1/0.18, 1.46/0.18
+     - 0.3/0.18, 1/0.18, 1.46/0.18
+   * - MEP / MSN / MLAP
+     - 3/0.18 / 1.5/0.15 / 2.4/0.18
+     - 3/0.18 / 1.5/0.13 / 2.4/0.18
+
+The wiring on the fast nodes is the margin that the tile must keep. With the
+same sizes, ``python -m bobfront.studies.attempt2 --kits sky130 sg13g2
+--corners tt ss_hot ss_cold ff_hot --samples 2 --fast-ff N`` at commit
+4c61894 gave:
+
+.. list-table:: Delay and noise against the wiring on each fast node
+   :header-rows: 1
+
+   * - Wiring per fast node
+     - SKY130 delay at tt / ss_hot (ps)
+     - SKY130 noise at ss_hot (mV)
+     - SG13G2 delay at tt / ss_hot (ps)
+     - SG13G2 noise at ss_hot (mV)
+   * - 2 fF
+     - 1031 / 1230
+     - 1.44
+     - 1376 / 1661
+     - 1.41
+   * - 4 fF
+     - 1202 / 1435
+     - 1.47
+     - 1530 / 1850
+     - 1.43
+   * - 6 fF
+     - 1372 / 1638
+     - 1.50
+     - 1685 / 2038
+     - 1.46
+   * - 8 fF
+     - 1542 / 1840
+     - 1.54
+     - 1839 / 2226
+     - 1.48
+
+Each femtofarad on every fast node costs about 80 ps at tt. On SKY130 the
+noise at ss_hot reaches the 1.5 mV row at 6 fF per fast node and fails at
+8 fF, so the 4 fF budget binds the noise as well as the delay. The tile
+must also keep the four nets the study estimates at 1 fF (VCL, RT, RX and
+FB) small, keep MCL and MCR, and MKN and MKR, matched and close, since their
+mismatch is a term of the trip spread, and keep the rest gap's mean − 3σ
+above 30 mV, the out_rest_gap row that comes with the tile (70.0 mV in the
+run above).
+
 Attempt record for the detection delay
 --------------------------------------
 
@@ -409,10 +955,13 @@ gate 0.42/0.15 µm and 1.2/0.15 µm, chain from EDGE. Extracted delay 2.66 to 3.
 at the seven corners, worst at ss_hot. The regenerative output and the adaptive
 tail gained at most 17 ps in the study above.
 
-The next attempt changes the two terms that dominate. It draws the pair, the
-mirror and the skewed gate as one block, so that OUT and N1 carry about 3 fF
-of wiring and TAIL about 5 fF (the sizing code predicts 1.65 ns at tt for that).
-It also cuts the swing that OUT needs before the skewed gate switches, with a
-reader whose threshold sits close to OUT's resting level, because the
-analysis above shows that no wiring budget alone brings the comparator half
-within 250 ps at 15 µA.
+Attempt 2 (section above, schematic with 4 fF per fast node, commit 47bafca):
+the pair, a 0.6 µm long mirror sized by headroom, an OUT clamp from N1 with a
+switched replica, a pseudo-NMOS reader and a feedback pull-up switched by D1,
+11 µA of tail. 995 to 1435 ps on SKY130 and 1274 to 1850 ps on SG13G2 at the
+seven corners, with every other row held. Its tile, and the extracted figure
+that the attempt record needs, come next.
+
+A third attempt has to change the reader term. The plan puts a zeroed second
+stage behind the pair, which must answer findings R27 to R31 of the design
+review.

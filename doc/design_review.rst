@@ -446,3 +446,124 @@ cut), the blanked current (about 100 nA at ff 85 °C on SKY130), the trip spread
 apart from R9, and the cell area. The SG13G2 noise estimate comes close to the
 limit at ss 85 °C with a 6 µA tail, so the SG13G2 tail is sized from the noise
 budget as well as from the delay.
+
+Findings on the attempt-2 plan
+------------------------------
+
+The plan was amended for the second attempt at the detection delay, and a
+review of the amendment by reading and short schematic runs found R21 to R25.
+An SG13G2 schematic run made after it added R26. The attempt-2 comparator is
+a candidate of the comparator study so far (``netlists/spad_frontend_attempt2.spice.j2``
+and ``bobfront/sizing/attempt2.py``), so the tests named here run on its
+schematic with 4 fF on each fast node, and the signoff benches and rows that
+the findings ask for come with its tile. The report "Attempt-2 comparator on
+both kits" (``reports/comparator_attempt2.md``, commit 47bafca) holds the
+figures quoted below.
+
+.. list-table:: Findings on the attempt-2 plan
+   :header-rows: 1
+   :widths: 4 14 7 25 20 17 13
+
+   * - Id
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R21
+     - The clamp moves the trip point, and a small gap can push it out of
+       the window.
+     - Serious
+     - The clamp lets go of OUT only as its current falls by
+       exp(gap / nUT), so the pair must still hold an imbalance at the
+       threshold. At a 50 mV gap the shift is −36 to −46 mV, and four
+       1/0.15 µm clamp, gate and replica nfets give a gap σ of 17 mV.
+     - The gap is a current-density ratio, its shift a systematic term and
+       its devices a random term of the offset budget, in the trip Monte
+       Carlo.
+     - The trip row over 40 samples at every corner with the clamp, replica
+       and gate devices drawn and mismatched; project row out_rest_gap over
+       40 samples; the study prints the trip shift and the delay at the
+       chosen gap.
+     - Written for the study. At the threshold the clamp carries its
+       replica's density, so the pair holds twice that current as an
+       imbalance, and the sizing code sets the clamp's width for a 6 mV
+       shift at tt. The study's 40 samples at tt and at the worst corners
+       keep the trip inside 88.4 to 152.2 mV on SKY130 and 95.8 to
+       146.8 mV on SG13G2, and the rest gap's mean − 3σ at 70.0 mV or more.
+       ``tests/test_attempt2.py`` compares the predicted gap and shift with
+       the schematic at tt. The signoff row and bench come with the tile.
+   * - R22
+     - A long, narrow mirror takes MP1 out of saturation.
+     - Serious
+     - A 0.42/4 µm mirror at 5 µA puts N1 at or above the pair's common
+       source at rest, so MP1 is in triode and the pair no longer steers.
+     - The mirror is sized from headroom first.
+     - The sizing code's headroom prediction per corner compared with the
+       supply bench's N1 and TAIL at one point; MP1's VDS printed at every
+       corner.
+     - Written for the study. The sizing code takes the narrowest mirror at
+       0.6 µm that leaves TAIL − N1 of 150 mV (SKY130) or 210 mV (SG13G2)
+       at rest at every corner, and a test checks that 20 nm narrower
+       misses it. The predicted TAIL − N1 at rest and at the trip is
+       within 30% of the schematic at tt. The study prints MP1's VDS less
+       its saturation voltage, 37 mV or more at rest on SKY130 and 21 mV or
+       more on SG13G2.
+   * - R23
+     - Sizing the critical edge breaks the blanked-current row.
+     - Serious
+     - pfet_01v8 at L = 0.15 µm leaks 48 nA/µm at ff 85 °C, and the START
+       and EDGE pfets that the critical edge needs come to about 290 nA
+       with the rest.
+     - Every pfet that is off while blanked is drawn at L ≥ 0.18 µm, and the
+       sizing code keeps a per-device leakage list for both latch states.
+     - The blanked bench at ff_hot with START high and with START low; the
+       sizing code's leakage prediction compared with it at one point.
+     - Written for the study. The corner tables give 0.73 nA/µm at 0.18 µm
+       and 48 nA/µm at 0.15 µm (pfet_01v8, ff_hot). A test checks the L of
+       every pfet on the list, and compares the list's totals with the
+       study's blanked deck at ff_hot in both latch states (8.6 and 7.2 nA
+       on SKY130).
+   * - R24
+     - The replica and the gate draw static current that the plan does not
+       count, also while blanked.
+     - Serious
+     - A pseudo-NMOS gate resting below its threshold is not off, and an
+       unswitched replica keeps drawing its current while blanked.
+     - The replica branch has a BLANK switch, and the replica and gate rest
+       currents are budgeted in the active current.
+     - The supply and blanked benches at every corner; t_wake measured by
+       the leave-blanking sequence.
+     - Partly written. MRE opens the replica branch while blanked. The
+       study's active current is 12.4 to 13.7 µA on SKY130 and 12.2 to
+       13.1 µA on SG13G2, and the blanked current 8.6 nA or less on SKY130
+       and 50.4 nA or less on SG13G2. t_wake needs the leave-blanking
+       sequence of the functional benches.
+   * - R25
+     - The pulser's polarity is wrong for an inverting gate.
+     - Minor
+     - SET_B = NAND(gate output, delayed inverse) pulses when OUT falls.
+     - EDGE is the gate's output inverted, and SET_B = NAND(EDGE, delayed
+       inverse of EDGE).
+     - The delay bench and the reset bench.
+     - The delay bench is written, and the candidate keeps the landed
+       pulser. The reset bench comes with the functional benches.
+   * - R26
+     - On SG13G2 the input pair has no headroom at rest.
+     - Serious
+     - With the pair's well on TAIL, MP1's VDS less its saturation voltage
+       is −130 to +1 mV at rest at ss 1.08 V and −40 °C.
+     - Find MP1's headroom first, for example with the pair's well on VDD,
+       and leave the clamp its room.
+     - The supply bench prints MP1's VDS and saturation voltage at rest and
+       at the trip point at every corner on both kits, and a row holds the
+       difference above zero.
+     - Written for the study. The pair's well is a kit parameter of the
+       sizing code and the candidate template, TAIL on SKY130 and VDD on
+       SG13G2. Scratch runs of an earlier hand netlist of the same topology
+       (not kept in the repository) found MP1 below its PSP saturation
+       voltage at rest at all seven corners with the well on TAIL, by 37 to
+       124 mV, while the well on VDD lifted TAIL by 34 to 125 mV. The study
+       prints the margin at rest and at the trip. The signoff row comes
+       with the SG13G2 port.

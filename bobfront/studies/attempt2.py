@@ -542,10 +542,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=REPORT)
     parser.add_argument("--runs", type=Path, default=RUNS, help=f"scratch folder (default {RUNS})")
     parser.add_argument("--corners", nargs="+", help="a subset of the corners, for a first look")
+    parser.add_argument("--pair-well", choices=("TAIL", "VDD"),
+                        help="the pair's n-well on every kit studied, in place of the sizing code's choice")
     parser.add_argument("--fast-ff", type=float, default=FAST_FF,
                         help=f"wiring on each fast node in fF (default {FAST_FF:g}), to see the margin of the budget")
     args = parser.parse_args(argv)
     start = time.monotonic()
+    if args.pair_well:
+        for kit_name in args.kits:
+            attempt2.PAIR_WELL[kit_name] = args.pair_well
     command = shlex.join(["python", "-m", "bobfront.studies.attempt2", *argv])
     try:
         result = study(list(dict.fromkeys(args.kits)), args.samples, args.jobs, args.runs, args.corners, args.fast_ff)
