@@ -25,7 +25,10 @@ extracts them and checks the wiring of the fast nodes against their budgets
 does both. Every device size comes from the hand-analysis sizing code, which
 `python -m bobfront.sizing.frontend --kit KIT` prints with its predictions, from kit data
 that `python -m bobfront.sizing.characterise --kit KIT` measures. `make study` runs the
-comparator candidates of the design study on both kits. `make mc
+comparator candidates of the design study on both kits. The attempt-2 comparator has its
+own sizing code (`python -m bobfront.sizing.attempt2 --kit KIT`), which also reads
+gate-voltage tables at every corner that `make corners` measures, and `make attempt2`
+judges it on both kits at every corner into `reports/comparator_attempt2.md`. `make mc
 SAMPLES=N` (200 by default) runs the trip bench over N mismatch samples at tt and writes
 `reports/monte_carlo_trip_sky130.md` with its histogram. `make trip-step` compares the trip
 bench with its 0.1 ns reference over the trip rows, and `make ci-time` times `.ci/run` on a
