@@ -476,8 +476,8 @@ into ``bobfront/sizing/data/KIT_corners.json`` from the kits' own models.
 
 From those tables the code predicts, at every corner, the rest and trip levels
 of TAIL, N1, OUT and VCL, the gap, the clamp's trip shift, TAIL − N1 at rest
-and at the trip, the hysteresis and the active current. At tt and ss_cold it
-splits the delay into four terms:
+and at the trip, the hysteresis and the active current, and it splits the
+delay into four terms:
 
 * TAIL climbs to where MP2 takes the tail, less what the step lifts it through
   MP1's gate capacitance.

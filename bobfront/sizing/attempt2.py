@@ -48,14 +48,13 @@ L_OFF_PFET = 180            # every pfet that is off while blanked (R23)
 FAST_WIRING = 4e-15         # each of TAIL, N1, OUT, OUT_B, EDGE and SET_B
 START_LOAD = 10e-15
 EDGE_PULLUP = 3000          # critical edge: EDGE rises, SET_B falls, START rises
-PULSER_PULLDOWN = 1500
-LATCH_PULLUP = 2400
+PULSER_PULLDOWN = 3000
+LATCH_PULLUP = 4800
 LOGIC_DRIVE = 0.8           # gate drive of a logic stage while its output swings, over the supply
 # the chain's first pull-down, which keeps D1 and so the feedback off while OUT sits at the
 # reader's threshold; on SG13G2 the edge inverter's threshold lies close to its 1.2 V supply
 FOLLOW_LENGTH = {"sky130": 500, "sg13g2": 500}
 STEP_OVERDRIVE = 0.070      # a 0.2 V step against VREF at 130 mV
-DELAY_CORNERS = ("tt", "ss_cold")
 
 # pair's n-well, where the kits must differ (R26)
 PAIR_WELL = {"sky130": "TAIL", "sg13g2": "VDD"}
@@ -402,7 +401,7 @@ def size(kit_name: str) -> Design:
     capacitances = node_capacitances(table, nmos, pmos, plan.diffusion)
     predicted.update({f"c_{node.lower()}_ff": value * 1e15 for node, value in capacitances.items()})
     lift_share = _gate(pmos, w_pair, PAIR_LENGTH, PAIR_FINGERS) / capacitances["TAIL"]
-    for corner in DELAY_CORNERS:
+    for corner in tables.data:
         for term, value in delay_terms(tables, corner, table, corners[corner], capacitances, spec, well,
                                        lift_share).items():
             corners[corner][term] = value
