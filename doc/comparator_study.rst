@@ -460,7 +460,7 @@ into the tail's spare room, and the mirror leaves 210 mV, because MP1's
 saturation voltage at rest reaches 211 mV there. The well is the one place
 where the template takes a kit parameter. With the well on TAIL on SG13G2
 (``python -m bobfront.studies.attempt2 --kits sg13g2 --samples 2 --pair-well
-TAIL``), the same rule asks for a 15.6/0.6 µm mirror, W/L 26, which leaves
+TAIL`` at commit 5fba0fd), the same rule asks for a 15.6/0.6 µm mirror, W/L 26, which leaves
 the clamp 73 mV at ff_hot (N1 at 135 mV and OUT at 62 mV at rest), and the
 study stops there because the delay deck finds no fall of OUT_B.
 
@@ -493,7 +493,7 @@ device that is off while blanked, with START low and with START high.
 ``tests/test_attempt2.py`` compares each kind with the SKY130 schematic at tt
 (the leakage at ff_hot):
 
-.. list-table:: Predictions against simulation, SKY130 at tt (commit 47bafca)
+.. list-table:: Predictions against simulation, SKY130 at tt (commit 5fba0fd)
    :header-rows: 1
 
    * - Figure
@@ -517,8 +517,8 @@ device that is off while blanked, with START low and with START high.
      - 141 / 310
      - × 2
    * - Reader / edge, pulser and latch (ps)
-     - 377 / 186
-     - 530 / 221
+     - 377 / 132
+     - 530 / 193
      - × 2
    * - Noise, total (mV)
      - 1.38
@@ -533,8 +533,8 @@ device that is off while blanked, with START low and with START high.
      - 37.3
      - × 2
    * - Blanked at ff_hot, START low / high (nA)
-     - 9.2 / 6.3
-     - 8.6 / 7.2
+     - 12.8 / 6.4
+     - 6.9 / 7.3
      - × 2
 
 How it was judged
@@ -566,7 +566,7 @@ Results
 ~~~~~~~
 
 From the report "Attempt-2 comparator on both kits"
-(``reports/comparator_attempt2.md``), commit 47bafca:
+(``reports/comparator_attempt2.md``), commit 5fba0fd:
 
 .. list-table:: Attempt 2 on SKY130, schematic with 4 fF per fast node
    :header-rows: 1
@@ -581,17 +581,17 @@ From the report "Attempt-2 comparator on both kits"
      - TAIL − N1, rest (mV)
      - MP1 VDS − VDSAT, rest (mV)
    * - tt
-     - 1202
-     - 451 / 530 / 221
-     - 123.0 / 85.5
+     - 1174
+     - 451 / 530 / 193
+     - 122.9 / 85.5
      - 1.18
      - 13.41
      - 146.5
      - 271
      - 138
    * - ss_hot
-     - 1435
-     - 545 / 597 / 293
+     - 1393
+     - 545 / 597 / 251
      - 122.9 / 80.9
      - 1.47
      - 13.07
@@ -599,8 +599,8 @@ From the report "Attempt-2 comparator on both kits"
      - 183
      - 37
    * - ss_cold
-     - 1261
-     - 513 / 438 / 310
+     - 1213
+     - 513 / 438 / 262
      - 128.6 / 95.4
      - 0.92
      - 12.40
@@ -608,17 +608,17 @@ From the report "Attempt-2 comparator on both kits"
      - 352
      - 234
    * - ff_hot
-     - 1215
-     - 456 / 607 / 153
-     - 119.5 / 78.2
+     - 1195
+     - 456 / 607 / 132
+     - 119.4 / 78.2
      - 1.42
      - 13.73
      - 143.1
      - 196
      - 51
    * - ff_cold
-     - 995
-     - 376 / 454 / 165
+     - 976
+     - 376 / 454 / 146
      - 123.9 / 92.0
      - 0.89
      - 13.66
@@ -626,8 +626,8 @@ From the report "Attempt-2 comparator on both kits"
      - 366
      - 250
    * - sf
-     - 1212
-     - 436 / 533 / 243
+     - 1180
+     - 436 / 533 / 211
      - 121.6 / 83.7
      - 1.20
      - 13.25
@@ -635,8 +635,8 @@ From the report "Attempt-2 comparator on both kits"
      - 363
      - 232
    * - fs
-     - 1201
-     - 467 / 531 / 203
+     - 1174
+     - 467 / 531 / 177
      - 124.0 / 87.0
      - 1.17
      - 13.57
@@ -657,8 +657,8 @@ From the report "Attempt-2 comparator on both kits"
      - TAIL − N1, rest (mV)
      - MP1 VDS − VDSAT, rest (mV)
    * - tt
-     - 1530
-     - 591 / 700 / 239
+     - 1514
+     - 591 / 699 / 224
      - 125.3 / 85.3
      - 1.18
      - 12.64
@@ -666,17 +666,17 @@ From the report "Attempt-2 comparator on both kits"
      - 243
      - 67
    * - ss_hot
-     - 1850
-     - 715 / 770 / 365
-     - 125.5 / 81.4
+     - 1822
+     - 715 / 769 / 338
+     - 125.4 / 81.4
      - 1.43
      - 12.35
      - 163.9
      - 226
      - 30
    * - ss_cold
-     - 1531
-     - 591 / 587 / 352
+     - 1503
+     - 591 / 587 / 324
      - 131.0 / 95.8
      - 0.95
      - 12.20
@@ -684,17 +684,17 @@ From the report "Attempt-2 comparator on both kits"
      - 208
      - 58
    * - ff_hot
-     - 1543
-     - 581 / 828 / 135
-     - 116.8 / 72.3
+     - 1529
+     - 581 / 824 / 125
+     - 116.7 / 72.3
      - 1.38
-     - 13.09
+     - 13.10
      - 124.9
      - 263
      - 64
    * - ff_cold
-     - 1274
-     - 485 / 637 / 151
+     - 1263
+     - 485 / 635 / 143
      - 125.6 / 89.5
      - 0.93
      - 12.94
@@ -702,8 +702,8 @@ From the report "Attempt-2 comparator on both kits"
      - 250
      - 96
    * - sf
-     - 1536
-     - 608 / 709 / 219
+     - 1521
+     - 608 / 708 / 206
      - 126.2 / 85.9
      - 1.18
      - 12.71
@@ -711,8 +711,8 @@ From the report "Attempt-2 comparator on both kits"
      - 199
      - 21
    * - fs
-     - 1524
-     - 574 / 693 / 257
+     - 1507
+     - 574 / 693 / 241
      - 124.4 / 84.4
      - 1.17
      - 12.58
@@ -743,46 +743,45 @@ From the report "Attempt-2 comparator on both kits"
      - 84.9
    * - SKY130, ff_cold
      - least gap
-     - 123.2 / 9.7
-     - 94.1 to 152.2
+     - 123.1 / 9.7
+     - 94.0 to 152.2
      - 127.0 / 19.0
      - 70.0
    * - SG13G2, tt
      - typical
      - 125.0 / 6.8
-     - 104.6 to 145.4
+     - 104.5 to 145.4
      - 141.6 / 8.9
      - 115.1
    * - SG13G2, ff_hot
      - worst trip
-     - 116.2 / 6.8
-     - 95.8 to 136.7
+     - 116.1 / 6.8
+     - 95.6 to 136.6
      - 123.7 / 7.5
      - 101.3
    * - SG13G2, ff_cold
      - least gap
      - 125.2 / 7.2
-     - 103.7 to 146.8
+     - 103.7 to 146.7
      - 120.2 / 8.8
      - 93.7
 
-In the same run the hysteresis is 31.7 to 42.0 mV on SKY130 and 35.0 to
-44.6 mV on SG13G2, at least 28 times the noise at every corner. The blanked
-current is at most 8.6 nA on SKY130 and 50.4 nA on SG13G2 (ff_hot, START
-low), and the capacitance into ANODE at rest is 12.4 to 14.8 fF and 16.3 to
+In the same run the hysteresis is 31.7 to 42.0 mV on SKY130 and 35.1 to
+44.5 mV on SG13G2, at least 28 times the noise at every corner. The blanked
+current is at most 7.3 nA on SKY130 and 59.5 nA on SG13G2 (ff_hot), and the capacitance into ANODE at rest is 12.4 to 14.8 fF and 16.3 to
 17.4 fF, within the 20 fF of the plan. On the SKY130 schematic at tt the
 noise comes mostly from the mirror: MN2 0.75 mV, MN1 0.55 mV, MP1 0.49 mV,
 MP2 0.44 mV and the clamp 0.27 mV, input-referred.
 
 Every row but the detection delay holds on both kits at every corner. The
-delay is 995 to 1435 ps on SKY130 and 1274 to 1850 ps on SG13G2, two to four
+delay is 976 to 1393 ps on SKY130 and 1263 to 1822 ps on SG13G2, two to four
 times the row, on a schematic that has no extraction yet.
 
 Why the delay row stays out of reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_cold on SKY130 the comparator half takes 513 ps and the reader, edge,
-pulser and latch 748 ps, against 250 ps each. The reader term is the largest.
+pulser and latch 700 ps, against 250 ps each. The reader term is the largest.
 OUT rises past the threshold at its slope s = I_net / C_OUT, about 0.4 mV/ps
 at tt, and the reader's current grows by e for every n·UT (about 38 mV) of
 it, so the reader needs (n·UT / s) · ln(C_OUT_B · VDD / 2 · s / (I_pu · n·UT)),
@@ -900,13 +899,13 @@ differ from attempt 1 are these (finger W/L in µm, times fingers):
      - 0.42/0.18, 1/0.18, 1.46/0.18
      - 0.3/0.18, 1/0.18, 1.46/0.18
    * - MEP / MSN / MLAP
-     - 3/0.18 / 1.5/0.15 / 2.4/0.18
-     - 3/0.18 / 1.5/0.13 / 2.4/0.18
+     - 3/0.18 / 3/0.15 / 4.8/0.18
+     - 3/0.18 / 3/0.13 / 4.8/0.18
 
 The wiring on the fast nodes is the margin that the tile must keep. With the
 same sizes, ``python -m bobfront.studies.attempt2 --kits sky130 sg13g2
 --corners tt ss_hot ss_cold ff_hot --samples 2 --fast-ff N`` at commit
-4c61894 gave:
+5fba0fd gave:
 
 .. list-table:: Delay and noise against the wiring on each fast node
    :header-rows: 1
@@ -917,24 +916,24 @@ same sizes, ``python -m bobfront.studies.attempt2 --kits sky130 sg13g2
      - SG13G2 delay at tt / ss_hot (ps)
      - SG13G2 noise at ss_hot (mV)
    * - 2 fF
-     - 1031 / 1230
+     - 1007 / 1196
      - 1.44
-     - 1376 / 1661
+     - 1365 / 1641
      - 1.41
    * - 4 fF
-     - 1202 / 1435
+     - 1174 / 1393
      - 1.47
-     - 1530 / 1850
+     - 1514 / 1822
      - 1.43
    * - 6 fF
-     - 1372 / 1638
+     - 1339 / 1589
      - 1.50
-     - 1685 / 2038
+     - 1664 / 2004
      - 1.46
    * - 8 fF
-     - 1542 / 1840
+     - 1504 / 1784
      - 1.54
-     - 1839 / 2226
+     - 1813 / 2185
      - 1.48
 
 Each femtofarad on every fast node costs about 80 ps at tt. On SKY130 the
@@ -955,10 +954,10 @@ gate 0.42/0.15 µm and 1.2/0.15 µm, chain from EDGE. Extracted delay 2.66 to 3.
 at the seven corners, worst at ss_hot. The regenerative output and the adaptive
 tail gained at most 17 ps in the study above.
 
-Attempt 2 (section above, schematic with 4 fF per fast node, commit 47bafca):
+Attempt 2 (section above, schematic with 4 fF per fast node, commit 5fba0fd):
 the pair, a 0.6 µm long mirror sized by headroom, an OUT clamp from N1 with a
 switched replica, a pseudo-NMOS reader and a feedback pull-up switched by D1,
-11 µA of tail. 995 to 1435 ps on SKY130 and 1274 to 1850 ps on SG13G2 at the
+11 µA of tail. 976 to 1393 ps on SKY130 and 1263 to 1822 ps on SG13G2 at the
 seven corners, with every other row held. Its tile, and the extracted figure
 that the attempt record needs, come next.
 

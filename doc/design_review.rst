@@ -457,7 +457,7 @@ a candidate of the comparator study so far (``netlists/spad_frontend_attempt2.sp
 and ``bobfront/sizing/attempt2.py``), so the tests named here run on its
 schematic with 4 fF on each fast node, and the signoff benches and rows that
 the findings ask for come with its tile. The report "Attempt-2 comparator on
-both kits" (``reports/comparator_attempt2.md``, commit 47bafca) holds the
+both kits" (``reports/comparator_attempt2.md``, commit 5fba0fd) holds the
 figures quoted below.
 
 .. list-table:: Findings on the attempt-2 plan
@@ -490,8 +490,8 @@ figures quoted below.
        replica's density, so the pair holds twice that current as an
        imbalance, and the sizing code sets the clamp's width for a 6 mV
        shift at tt. The study's 40 samples at tt and at the worst corners
-       keep the trip inside 88.4 to 152.2 mV on SKY130 and 95.8 to
-       146.8 mV on SG13G2, and the rest gap's mean − 3σ at 70.0 mV or more.
+       keep the trip inside 88.4 to 152.2 mV on SKY130 and 95.6 to
+       146.7 mV on SG13G2, and the rest gap's mean − 3σ at 70.0 mV or more.
        ``tests/test_attempt2.py`` compares the predicted gap and shift with
        the schematic at tt. The signoff row and bench come with the tile.
    * - R22
@@ -523,7 +523,7 @@ figures quoted below.
      - Written for the study. The corner tables give 0.73 nA/µm at 0.18 µm
        and 48 nA/µm at 0.15 µm (pfet_01v8, ff_hot). A test checks the L of
        every pfet on the list, and compares the list's totals with the
-       study's blanked deck at ff_hot in both latch states (8.6 and 7.2 nA
+       study's blanked deck at ff_hot in both latch states (6.9 and 7.3 nA
        on SKY130).
    * - R24
      - The replica and the gate draw static current that the plan does not
@@ -537,8 +537,8 @@ figures quoted below.
        the leave-blanking sequence.
      - Partly written. MRE opens the replica branch while blanked. The
        study's active current is 12.4 to 13.7 µA on SKY130 and 12.2 to
-       13.1 µA on SG13G2, and the blanked current 8.6 nA or less on SKY130
-       and 50.4 nA or less on SG13G2. t_wake needs the leave-blanking
+       13.1 µA on SG13G2, and the blanked current 7.3 nA or less on SKY130
+       and 59.5 nA or less on SG13G2. t_wake needs the leave-blanking
        sequence of the functional benches.
    * - R25
      - The pulser's polarity is wrong for an inverting gate.
