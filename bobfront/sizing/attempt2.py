@@ -5,7 +5,7 @@ comes from a replica of the clamp and of the gate's input device. The reader is 
 gate whose pull-up is a slave of VBP, and a pull-up onto OUT, switched by D1 once the edge has
 passed the gate, gives the hysteresis. The gap is a current-density ratio between the clamp at
 rest and its replica, so at the threshold the clamp carries a known fraction of the replica
-current, and the pair must hold twice that as an imbalance: that is the trip shift.
+current, and the pair must hold twice that as an imbalance, which shifts the trip point.
 """
 
 from __future__ import annotations
@@ -51,10 +51,6 @@ EDGE_PULLUP = 3000          # critical edge: EDGE rises, SET_B falls, START rise
 PULSER_PULLDOWN = 3000
 LATCH_PULLUP = 4800
 LOGIC_DRIVE = 0.8           # gate drive of a logic stage while its output swings, over the supply
-# the chain's first pull-down, which keeps D1 and so the feedback off while OUT sits at the
-# reader's threshold; on SG13G2 the edge inverter's threshold lies close to its 1.2 V supply
-FOLLOW_LENGTH = {"sky130": 500, "sg13g2": 500}
-STEP_OVERDRIVE = 0.070      # a 0.2 V step against VREF at 130 mV
 
 # pair's n-well, where the kits must differ (R26)
 PAIR_WELL = {"sky130": "TAIL", "sg13g2": "VDD"}
@@ -342,11 +338,13 @@ def size(kit_name: str) -> Design:
     table["MKR"] = ("nmos", *GATE_UNIT, 1)
     table["MKN"] = ("nmos", *GATE_UNIT, GATE_FINGERS)
 
-    # mirror: the smallest W/L at the mirror length that leaves the headroom at every corner
-    table["MFL"] = table["MRT"]
+    # replica clamp, with the clamp and the feedback at one unit until they are sized below
     table["MCR"] = ("nmos", REPLICA_CLAMP_WIDTH, CLAMP_LENGTH, 1)
     table["MCL"] = table["MCR"]
-    # MN1 carries half the tail at rest whatever the clamp does, so N1 may rise to TAIL less HEADROOM
+    table["MFL"] = table["MRT"]
+
+    # mirror: the narrowest at the mirror length that leaves the headroom at every corner; MN1
+    # carries half the tail at rest whatever the clamp does
     w_mirror = max(_snap(MIRROR_ASPECT_MIN * MIRROR_LENGTH, grid), w_min)
     for corner in tables.data:
         i_corner = slave_current(tables, corner, table["MBIAS"], table["MT"])
@@ -373,7 +371,7 @@ def size(kit_name: str) -> Design:
     table["MEP"] = ("pmos", EDGE_PULLUP, L_OFF_PFET, 1)
     table["MEN"] = ("nmos", w_min, l_min, 1)
     table["MD1P"] = ("pmos", w_min, l_min, 1)
-    table["MD1N"] = ("nmos", w_min, FOLLOW_LENGTH[kit_name], 1)
+    table["MD1N"] = ("nmos", w_min, plan.l_follow, 1)
     table["MD2P"] = ("pmos", w_min, L_OFF_PFET, 1)
     table["MD2N"] = ("nmos", w_min, l_min, 1)
     table["MD3P"] = ("pmos", w_min, plan.l_chain, 1)

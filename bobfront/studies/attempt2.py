@@ -1,4 +1,4 @@
-"""Judges the attempt-2 comparator (candidate D of the comparator study) on both kits at every corner."""
+"""Judges the attempt-2 comparator candidate on both kits at every corner, with mismatch at tt and the worst corners."""
 
 from __future__ import annotations
 
@@ -32,7 +32,7 @@ FAST_FF = 4.0
 # nets of the candidate that the extracted tile does not have
 NEW_NET_FF = 1.0
 
-# the corners run with mismatch besides tt, and their samples
+# mismatch samples at each corner that draws them, and the trip row's window
 SAMPLES = 40
 WINDOW = (80.0, 180.0)
 
