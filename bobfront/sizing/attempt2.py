@@ -21,7 +21,7 @@ from bobfront import kits
 from bobfront.kits import KitError
 from bobfront.sizing import kitdata
 from bobfront.sizing.frontend import (BOLTZMANN, CHARGE, FLOORPLANS, REFERENCE_CURRENT, _drain, _gate, _snap,
-                                      gamma, limits)
+                                      device_table, gamma, limits)
 
 DATA = Path(__file__).resolve().parent / "data"
 CORNERS_COMMAND = "python -m bobfront.sizing.corners --kit"
@@ -550,9 +550,7 @@ def report(design: Design) -> str:
     lines = [f"# Attempt-2 comparator sizing, {design.kit}", "",
              f"Written by `python -m bobfront.sizing.attempt2 --kit {design.kit}` from the kit data, the corner "
              "tables and the locked limits.", "",
-             "| device | type | finger W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
-    for name, (kind, w, l, fingers) in design.table.items():
-        lines.append(f"| {name} | {kind} | {w / 1000:g} | {l / 1000:g} | {fingers} |")
+             *device_table(design.table)]
     figures = sorted({name for point in design.corners.values() for name in point})
     lines += ["", "| figure | " + " | ".join(design.corners) + " |", "|---" * (len(design.corners) + 1) + "|"]
     for name in figures:

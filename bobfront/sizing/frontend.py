@@ -342,13 +342,18 @@ def size(kit_name: str) -> Sizing:
     return Sizing(kit_name, table, predicted, notes)
 
 
+def device_table(table: dict) -> list[str]:
+    """The size table as Markdown lines, in micrometres."""
+    lines = ["| device | type | finger W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
+    return lines + [f"| {name} | {kind} | {w / 1000:g} | {l / 1000:g} | {fingers} |"
+                    for name, (kind, w, l, fingers) in table.items()]
+
+
 def report(sizing: Sizing) -> str:
     lines = [f"# Front-end sizing, {sizing.kit}", "",
              f"Written by `python -m bobfront.sizing.frontend --kit {sizing.kit}` from "
              f"bobfront/sizing/data/{sizing.kit}.json and the locked limits.", "",
-             "| device | type | finger W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
-    for name, (kind, w, l, fingers) in sizing.table.items():
-        lines.append(f"| {name} | {kind} | {w / 1000:g} | {l / 1000:g} | {fingers} |")
+             *device_table(sizing.table)]
     lines += ["", "| prediction | value |", "|---|---|"]
     for name, value in sizing.predicted.items():
         lines.append(f"| {name} | {value:.4g} |")
