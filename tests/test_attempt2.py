@@ -148,7 +148,7 @@ def test_the_pair_well_differs_by_kit():
     assert attempt2.size("sg13g2").notes["pair_well"] == "VDD"
 
 
-# predictions against simulation, SKY130 schematic with the study's wiring
+# predictions against simulation, SKY130 schematic with 4 fF on each fast node
 
 POINTS = [("tt", "levels"), ("tt", "gap"), ("tt", "delay"), ("tt", "noise"), ("tt", "hysteresis"),
           ("ff_hot", "blanked_low"), ("ff_hot", "blanked_high")]
@@ -156,8 +156,10 @@ POINTS = [("tt", "levels"), ("tt", "gap"), ("tt", "delay"), ("tt", "noise"), ("t
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
+    # the tests run before the build, so every other net carries the study's 1 fF for nets
+    # without an extracted sum
     folder = tmp_path_factory.mktemp("attempt2")
-    cell = study.candidate("sky130", study.wiring.parse(study.TILE))
+    cell = study.candidate("sky130", {})
 
     def one(item):
         name, kind = item
