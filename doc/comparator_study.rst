@@ -493,8 +493,9 @@ device that is off while blanked, with START low and with START high.
 ``tests/test_attempt2.py`` compares each kind with the SKY130 schematic at tt
 (the leakage at ff_hot). The tests run before the build, so their decks carry
 1 fF on every net but the fast nodes. The table gives the study's figures,
-with the extracted wiring on those nets, and the tests' own runs differ from
-them by 4 ps or less and 0.2 nA or less:
+with the extracted wiring on those nets. The tests' own runs differ from them
+by 6 ps or less in the delay terms and 0.1 nA or less in the blanked current,
+and not at all in the other figures as printed:
 
 .. list-table:: Predictions against simulation, SKY130 at tt (commit 5fba0fd)
    :header-rows: 1
