@@ -449,7 +449,7 @@ current as an imbalance, which puts the trip point below VREF by twice the
 clamp's current over the pair's gm. The sizing code picks the clamp's width
 for a 6 mV shift at tt, and the gap follows (about 140 mV on both kits). A
 smaller shift target makes the gap larger, and the delay barely changed over
-gaps from 85 to 150 mV (variants H, C and G below).
+shift targets from 6 to 15 mV (variants G, C and H below).
 
 Every pfet that is off while blanked (MTE, MRE, MFS, MEP, MD2P, MSP, MLAP,
 MLBP and MIBP) is drawn at 0.18 µm, where pfet_01v8 leaks 0.73 nA/µm at
@@ -457,11 +457,11 @@ ff_hot against 48 nA/µm at 0.15 µm. The mirror is 0.6 µm long and takes the
 narrowest width that leaves TAIL − N1 of 150 mV at rest at every corner on
 SKY130. On SG13G2 the pair's n-well sits on VDD, where body effect lifts TAIL
 into the tail's spare room, and the mirror leaves 210 mV, because MP1's
-saturation voltage at rest reaches 211 mV there. The well is the one place
+saturation voltage at rest is up to 196 mV there (ss_hot, in the run below). The well is the one place
 where the template takes a kit parameter. With the well on TAIL on SG13G2
 (``python -m bobfront.studies.attempt2 --kits sg13g2 --samples 2 --pair-well
-TAIL`` at commit 5fba0fd), the same rule asks for a 15.6/0.6 µm mirror, W/L 26, which leaves
-the clamp 73 mV at ff_hot (N1 at 135 mV and OUT at 62 mV at rest), and the
+TAIL`` at commit 5fba0fd), the same rule asks for a 15.6/0.6 µm mirror, W/L
+26, which leaves the clamp 73 mV at ff_hot (N1 at 135 mV and OUT at 62 mV at rest), and the
 study stops there because the delay deck finds no fall of OUT_B.
 
 Sizing and its predictions
@@ -785,18 +785,19 @@ Why the delay row stays out of reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_cold on SKY130 the comparator half takes 513 ps and the reader, edge,
-pulser and latch 700 ps, against 250 ps each. The reader term is the largest.
-OUT rises past the threshold at its slope s = I_net / C_OUT, about 0.4 mV/ps
-at tt, and the reader's current grows by e for every n·UT (about 38 mV) of
-it, so the reader needs (n·UT / s) · ln(C_OUT_B · VDD / 2 · s / (I_pu · n·UT)),
-three to four e-folds of about 95 ps. Halving it needs twice the slope, about 12 µA of
-net current into OUT's 10 fF, and the tail gets 11 µA of the 15 µA row. A
-smaller gap does not help, because the reader then starts from a higher rest
-current and the term grows (variant H). The feedback cannot act sooner either.
-Switched from OUT_B instead of D1 it gained nothing in scratch runs of an
-earlier hand netlist of this topology (1319, 1316 and 1311 ps at tt with the
-feedback from OUT_B, from D1 and none), and it put a fold of the DC transfer at
-the reader's threshold, where the noise bench must bias OUT.
+pulser and latch 700 ps, against 250 ps each. At tt the reader alone takes
+530 ps, the largest of the four terms. OUT rises past the threshold at its
+slope s = I_net / C_OUT, about 0.4 mV/ps at tt, and the reader's current
+grows by e for every n·UT (about 38 mV) of it, so the reader needs
+(n·UT / s) · ln(C_OUT_B · VDD / 2 · s / (I_pu · n·UT)), three to four e-folds
+of about 95 ps. Halving it needs twice the slope, about 12 µA of net current
+into OUT's 10 fF, and the tail gets 11 µA of the 15 µA row. A smaller gap does
+not help, because the reader then starts from a higher rest current and the
+term grows (variant H, 1159 ps against C's 1157 ps). The feedback cannot act
+sooner either. Switched from OUT_B instead of D1, it gained nothing in scratch
+runs of an earlier hand netlist of this topology (1319, 1316 and 1311 ps at tt
+with the feedback from OUT_B, from D1 and none), and it put a fold of the DC
+transfer at the reader's threshold, where the noise bench must bias OUT.
 
 Variants tried on SKY130
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -33,8 +33,8 @@ PAIR_LENGTH = 400
 PAIR_FINGERS = 2
 MIRROR_LENGTH = 600
 MIRROR_ASPECT_MIN = 0.5     # design review R22
-# TAIL less N1 at rest, at every corner (R22): on SG13G2 the pair's saturation voltage at rest
-# reaches 211 mV (the PSP model's vdss in the SG13G2 headroom runs), so it needs more
+# TAIL less N1 at rest, at every corner (R22); on SG13G2 the pair's saturation voltage at rest
+# is up to 196 mV, so it needs more
 HEADROOM = {"sky130": 0.150, "sg13g2": 0.210}
 PULLUP = (1000, 2000)       # one pull-up finger, slave of VBP: the replica has one, the gate two
 GATE_UNIT = (1000, 300)     # the gate's input device per finger, and its replica
