@@ -159,7 +159,7 @@ def simulated(tmp_path_factory):
     # the tests run before the build, so every other net carries the study's 1 fF for nets
     # without an extracted sum
     folder = tmp_path_factory.mktemp("attempt2")
-    cell = study.candidate("sky130", {})
+    cell = study.candidate(attempt2.size("sky130"), {})
 
     def one(item):
         name, kind = item

@@ -20,7 +20,7 @@ from pathlib import Path
 from bobfront import kits
 from bobfront.kits import KitError
 from bobfront.sizing import kitdata
-from bobfront.sizing.frontend import (BOLTZMANN, CHARGE, FLOORPLANS, REFERENCE_CURRENT, _drain, _gate, _snap,
+from bobfront.sizing.frontend import (BOLTZMANN, FLOORPLANS, REFERENCE_CURRENT, _drain, _gate, _snap,
                                       device_table, gamma, limits)
 
 DATA = Path(__file__).resolve().parent / "data"
@@ -98,9 +98,6 @@ class Corners:
     def temp(self, corner: str) -> float:
         return float(self.entry(corner)["temp_c"])
 
-    def thermal(self, corner: str) -> float:
-        return BOLTZMANN * (self.temp(corner) + 273.15) / CHARGE
-
     def _lengths(self, corner: str, kind: str) -> list[tuple[float, dict]]:
         try:
             found = sorted((float(length), tables) for length, tables in self.entry(corner)[kind].items())
@@ -123,31 +120,23 @@ class Corners:
                 return low[1] + t * (high[1] - low[1])
         raise KitError("a corner table is not sorted by density")
 
-    def _bracket(self, corner: str, kind: str, length_nm: float) -> list[dict]:
-        """The tables of the lengths on either side of this one, or of the nearest end."""
+    def _bracket(self, corner: str, kind: str, length_nm: float) -> list[tuple[float, dict]]:
+        """The tables of the lengths on either side of this one with their weights, or the nearest end's."""
         lengths = self._lengths(corner, kind)
         length = length_nm / 1000
         if length <= lengths[0][0]:
-            return [lengths[0][1]]
+            return [(1.0, lengths[0][1])]
         if length >= lengths[-1][0]:
-            return [lengths[-1][1]]
-        for (short, low), (long, high) in zip(lengths, lengths[1:]):
-            if short <= length <= long:
-                return [low, high]
-        raise KitError("the corner tables are not sorted by length")
-
-    def _at_length(self, corner: str, kind: str, length_nm: float, density: float, key: str) -> float:
-        lengths = self._lengths(corner, kind)
-        length = length_nm / 1000
-        if length <= lengths[0][0]:
-            return self._interp(lengths[0][1][key], density)
-        if length >= lengths[-1][0]:
-            return self._interp(lengths[-1][1][key], density)
+            return [(1.0, lengths[-1][1])]
         for (short, low), (long, high) in zip(lengths, lengths[1:]):
             if short <= length <= long:
                 t = (length - short) / (long - short)
-                return (1 - t) * self._interp(low[key], density) + t * self._interp(high[key], density)
+                return [(1 - t, low), (t, high)]
         raise KitError("the corner tables are not sorted by length")
+
+    def _at_length(self, corner: str, kind: str, length_nm: float, density: float, key: str) -> float:
+        return sum(weight * self._interp(tables[key], density)
+                   for weight, tables in self._bracket(corner, kind, length_nm))
 
     def vgs(self, corner: str, kind: str, length_nm: float, density: float, body: float = 0.0) -> float:
         """|Vgs| at a density, with the source body-biased by body volts (linear between the two sweeps)."""
@@ -160,7 +149,7 @@ class Corners:
     def span(self, corner: str, kind: str, length_nm: float, body: float = 0.0) -> tuple[float, float]:
         """The densities that every table used at this length and body voltage covers."""
         keys = ["0.00"] + ([f"{self.body_fraction:.2f}"] if body else [])
-        points = [tables[key] for tables in self._bracket(corner, kind, length_nm) for key in keys]
+        points = [tables[key] for _, tables in self._bracket(corner, kind, length_nm) for key in keys]
         return max(p[0][0] for p in points), min(p[-1][0] for p in points)
 
     def density(self, corner: str, kind: str, length_nm: float, vgs: float, body: float = 0.0) -> float:

@@ -12,15 +12,14 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
-from bobfront import ROOT, kits
+from bobfront import ROOT, kits, netlist
 from bobfront.checks import wiring
 from bobfront.kits import KitError
-from bobfront.netlist import TemplateError, device_line
+from bobfront.netlist import TemplateError
 from bobfront.sizing import attempt2, characterise
-from bobfront.studies.comparator import (BENCHES, NUMBER, OFF_THRESHOLD, NO_START, TILE, Run, StudyError, add_lines,
-                                         commit, corner, header, nets, read_values, simulate)
+from bobfront.studies import comparator
+from bobfront.studies.comparator import (NUMBER, OFF_THRESHOLD, NO_START, TILE, Run, StudyError, add_lines, commit,
+                                         corner, header, nets, read_values, simulate)
 
 KITS = ("sky130", "sg13g2")
 TEMPLATE = ROOT / "netlists/spad_frontend_attempt2.spice.j2"
@@ -46,20 +45,13 @@ class Cell:
     probed: str
     quiet: str
     table: dict
-    well: str
 
 
 def render(kit: kits.Kit, table: dict, well: str, probe_out: bool = False, feedback_gate: str = "D1") -> str:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE.parent)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-    def dev(name, d, g, s, b, size=None):
-        return device_line(kit, table, name, d, g, s, b, size)
-
     try:
-        return environment.get_template(TEMPLATE.name).render(kit=kit, dev=dev, pair_well=well, probe_out=probe_out,
-                                                                 feedback_gate=feedback_gate)
-    except (jinja2.TemplateError, KitError, TemplateError) as error:
+        return netlist.render(TEMPLATE, kit, sizes=table, pair_well=well, probe_out=probe_out,
+                              feedback_gate=feedback_gate)
+    except (KitError, TemplateError) as error:
         raise StudyError(f"{TEMPLATE}: {error}") from None
 
 
@@ -80,9 +72,8 @@ def add_wiring(text: str, sums: dict[str, float], fast_ff: float = FAST_FF) -> s
                            f"{NEW_NET_FF:g} fF on the nets the tile lacks", cards)
 
 
-def candidate(kit_name: str, sums: dict[str, float], fast_ff: float = FAST_FF) -> Cell:
-    kit = kits.load(kit_name)
-    design = attempt2.size(kit_name)
+def candidate(design: attempt2.Design, sums: dict[str, float], fast_ff: float = FAST_FF) -> Cell:
+    kit = kits.load(design.kit)
     well = design.notes["pair_well"]
     plain = render(kit, design.table, well)
     probed = render(kit, design.table, well, probe_out=True)
@@ -91,7 +82,7 @@ def candidate(kit_name: str, sums: dict[str, float], fast_ff: float = FAST_FF) -
     # where the feedback is on. With MFS's gate on VDD only the armed branch is left, and up to
     # the threshold MFS is off on that branch anyway, so the circuit is the same there.
     quiet = render(kit, design.table, well, feedback_gate="VDD")
-    return Cell(kit_name, *(add_wiring(text, sums, fast_ff) for text in (plain, probed, quiet)), design.table, well)
+    return Cell(design.kit, *(add_wiring(text, sums, fast_ff) for text in (plain, probed, quiet)), design.table)
 
 
 # benches of the study; the project's benches run as they are, with the reader's copy swapped
@@ -276,21 +267,9 @@ def saturation_probe(kit: kits.Kit) -> str:
 
 
 def bench(kind: str, kit: kits.Kit, table: dict) -> str:
-    loader = jinja2.ChoiceLoader([jinja2.DictLoader(DECKS), jinja2.FileSystemLoader(str(BENCHES))])
-    environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-    def dev(name, d, g, s, b, size=None):
-        return device_line(kit, table, name, d, g, s, b, size)
-
     state = {"blanked_low": "low", "blanked_high": "high"}.get(kind, "")
-    try:
-        text = environment.get_template(KINDS[kind][0]).render(kit=kit, dev=dev, state=state,
-                                                               saturation=saturation_probe(kit))
-    except (jinja2.TemplateError, KitError, TemplateError) as error:
-        raise StudyError(f"bench {kind}: {error}") from None
-    if kind == "noise":
-        text = with_device_noise(text)
-    return text
+    text = comparator.bench(KINDS[kind][0], kit, table, decks=DECKS, state=state, saturation=saturation_probe(kit))
+    return with_device_noise(text) if kind == "noise" else text
 
 
 NOISE_LINE = "noise v(xdut.out) Vanode dec 20 1k 1g\n"
@@ -412,8 +391,8 @@ def study(kit_names: list[str], samples: int, jobs: int, folder: Path, only: lis
     result = Result(kit_names, samples, fast_ff)
     cells = {}
     for kit_name in kit_names:
-        cells[kit_name] = candidate(kit_name, sums, fast_ff)
         result.designs[kit_name] = attempt2.size(kit_name)
+        cells[kit_name] = candidate(result.designs[kit_name], sums, fast_ff)
         for name in result.designs[kit_name].corners:
             if only is None or name in only:
                 result.corners[kit_name, name] = corner(kit_name, name)

@@ -307,8 +307,9 @@ BENCH_OF = {"delay": "delay.spice.j2", "supply": "supply.spice.j2", "trip": "hys
             "spread": "trip.spice.j2", "noise": "noise.spice.j2"}
 
 
-def bench(name: str, kit: kits.Kit, table: dict, **values) -> str:
-    loader = jinja2.ChoiceLoader([jinja2.DictLoader(DECKS), jinja2.FileSystemLoader(str(BENCHES))])
+def bench(name: str, kit: kits.Kit, table: dict, decks: dict = DECKS, **values) -> str:
+    """A bench from the study's own decks or the project's, with the table's sizes."""
+    loader = jinja2.ChoiceLoader([jinja2.DictLoader(decks), jinja2.FileSystemLoader(str(BENCHES))])
     environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
     def dev(name, d, g, s, b, size=None):
