@@ -29,6 +29,8 @@ def device_line(kit: Kit, table: dict, name: str, d: str, g: str, s: str, b: str
     line = f"{kit.spice['prefix']}{name} {d} {g} {s} {b} {kit.device(kind)} w={_number(w)}{unit} l={_number(l)}{unit}"
     if fingers > 1:
         line += f" m={fingers}"
+        if "mismatch_fingers" in kit.spice:
+            line += f" {kit.spice['mismatch_fingers']}={fingers}"
     return line
 
 

@@ -104,16 +104,30 @@ def test_corner_table_needs_a_rising_current():
 
 # sizing rules
 
-def test_mirror_is_the_narrowest_that_keeps_the_headroom(design, tables):
-    point = {name: attempt2.operating_points(tables, name, design.table, 0.13, "TAIL") for name in tables.data}
+def test_mirror_keeps_the_headroom_and_the_mismatch_floor(design, tables):
+    point = {name: attempt2.operating_points(tables, name, design.table, 0.13, "VDD") for name in tables.data}
     worst = min(value["tail_less_n1_rest_mv"] for value in point.values())
     assert worst >= attempt2.HEADROOM["sky130"] * 1e3
     kind, width, length, fingers = design.table["MN1"]
-    assert width / length >= attempt2.MIRROR_ASPECT_MIN
-    narrower = dict(design.table, MN1=(kind, width - 20, length, fingers))
-    worst = min(attempt2.operating_points(tables, name, narrower, 0.13, "TAIL")["tail_less_n1_rest_mv"]
+    assert fingers == attempt2.MIRROR_FINGERS
+    assert width * fingers / length >= attempt2.MIRROR_ASPECT_MIN
+    # on SKY130 the floor sets the width, one grid step more than half of it a finger
+    assert attempt2.MIRROR_WIDTH_MIN <= width * fingers < attempt2.MIRROR_WIDTH_MIN + 2 * 10
+
+
+def test_mirror_is_the_narrowest_that_keeps_the_headroom_on_sg13g2():
+    from bobfront.sizing.attempt2 import load_corners
+    design, tables = attempt2.size("sg13g2"), load_corners("sg13g2")
+    headroom = attempt2.HEADROOM["sg13g2"] * 1e3
+    kind, width, length, fingers = design.table["MN1"]
+    assert width * fingers > attempt2.MIRROR_WIDTH_MIN
+    worst = min(attempt2.operating_points(tables, name, design.table, 0.13, "VDD")["tail_less_n1_rest_mv"]
                 for name in tables.data)
-    assert worst < attempt2.HEADROOM["sky130"] * 1e3
+    assert worst >= headroom
+    narrower = dict(design.table, MN1=(kind, width - 20, length, fingers))
+    worst = min(attempt2.operating_points(tables, name, narrower, 0.13, "VDD")["tail_less_n1_rest_mv"]
+                for name in tables.data)
+    assert worst < headroom
 
 
 def test_pfets_off_while_blanked_are_long(design):
@@ -143,9 +157,24 @@ def test_leakage_lists_both_latch_states(design):
     assert math.isclose(low["total"], sum(value for name, value in low.items() if name != "total"))
 
 
-def test_the_pair_well_differs_by_kit():
-    assert attempt2.size("sky130").notes["pair_well"] == "TAIL"
+def test_the_pair_well_is_on_vdd_on_both_kits():
+    assert attempt2.size("sky130").notes["pair_well"] == "VDD"
     assert attempt2.size("sg13g2").notes["pair_well"] == "VDD"
+
+
+def test_wide_devices_come_in_fingers_no_taller_than_the_rows(design):
+    for name, total in (("MT", None), ("MCR", attempt2.REPLICA_CLAMP_WIDTH), ("MEP", attempt2.EDGE_PULLUP),
+                        ("MSN", attempt2.PULSER_PULLDOWN), ("MLAP", attempt2.LATCH_PULLUP)):
+        kind, width, _, fingers = design.table[name]
+        assert width <= attempt2.FINGER_HEIGHT[kind], name
+        if total is not None:
+            assert total <= width * fingers < total + fingers * 10, name
+
+
+def test_fingered_takes_the_fewest_fingers():
+    assert attempt2._fingered("pmos", 4800, 180, 10) == ("pmos", 2400, 180, 2)
+    assert attempt2._fingered("pmos", 4810, 180, 10) == ("pmos", 1610, 180, 3)
+    assert attempt2._fingered("nmos", 2400, 150, 10) == ("nmos", 2400, 150, 1)
 
 
 # predictions against simulation, SKY130 schematic with 4 fF on each fast node

@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import pytest
 
 from bobfront import ROOT, kits, netlist
@@ -82,3 +85,21 @@ def test_delay_chain_follows_the_edge_inverter(sky130):
     text = netlist.render(FRONTEND, sky130)
     assert gates_on(text, "OUT_B") == ["MEN", "MEP"]
     assert gates_on(text, "EDGE") == ["MD1N", "MD1P", "MSN1", "MSP1"]
+
+
+def test_fingers_pass_the_mismatch_multiplier(sky130):
+    line = netlist.device_line(sky130, {"MT": ("pmos", 1600, 1000, 3)}, "MT", "TAILT", "VBP", "VDD", "VDD")
+    assert line.endswith(" m=3 mult=3")
+    single = netlist.device_line(sky130, {"MQ": ("nmos", 420, 4000, 1)}, "MQ", "ANODE", "VQ", "QX", "VSS")
+    assert " m=" not in single and "mult" not in single
+    sg13g2 = kits.load("sg13g2")
+    line = netlist.device_line(sg13g2, {"MT": ("pmos", 1600, 1000, 3)}, "MT", "TAILT", "VBP", "VDD", "VDD")
+    assert " m=3" in line and "mult" not in line
+
+
+def test_sky130_scales_mismatch_by_mult_and_not_by_m():
+    # the reason for mult: the models' mismatch terms take mult and never m
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/spice"
+    for device in ("nfet_01v8", "pfet_01v8"):
+        text = (models / f"sky130_fd_pr__{device}.pm3.spice").read_text()
+        assert f"vth0_slope/sqrt(l*w*mult)" in text, device

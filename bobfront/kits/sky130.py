@@ -114,5 +114,9 @@ KIT = Kit(
         "prefix": "X",
         "unit": "",
         "lib": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+        # The models scale a device's mismatch by 1/sqrt(l w mult) and ignore m, so a device
+        # drawn in m fingers also passes mult = m, as the fingers of the extracted netlist average.
+        # LVS drops mult.
+        "mismatch_fingers": "mult",
     },
 )

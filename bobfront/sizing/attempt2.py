@@ -33,6 +33,8 @@ PAIR_LENGTH = 400
 PAIR_FINGERS = 2
 MIRROR_LENGTH = 600
 MIRROR_ASPECT_MIN = 0.5     # design review R22
+MIRROR_WIDTH_MIN = 1010     # both fingers of a side together, for the trip's mismatch (see PAIR_WELL)
+MIRROR_FINGERS = 2          # a side, so that the mirror is common-centroid with its dummies
 # TAIL less N1 at rest, at every corner (R22); on SG13G2 the pair's saturation voltage at rest
 # is up to 196 mV, so it needs more
 HEADROOM = {"sky130": 0.150, "sg13g2": 0.210}
@@ -43,17 +45,28 @@ PULLUP_FINGERS = 2          # the gate's pull-up; more than GATE_FINGERS lifts i
 CLAMP_LENGTH = 600
 REPLICA_CLAMP_WIDTH = 4000  # wide, so that the clamp pair stays in weak inversion
 SHIFT = 0.006               # trip shift at tt that the clamp may cost
-HYSTERESIS = 0.025          # ten times the noise row and more
+HYSTERESIS = 0.015          # ten times the noise row; the runs give about 1.4 times this (release_point row)
 L_OFF_PFET = 180            # every pfet that is off while blanked (R23)
 FAST_WIRING = 4e-15         # each of TAIL, N1, OUT, OUT_B, EDGE and SET_B
 START_LOAD = 10e-15
 EDGE_PULLUP = 3000          # critical edge: EDGE rises, SET_B falls, START rises
 PULSER_PULLDOWN = 3000
 LATCH_PULLUP = 4800
+FINGER_HEIGHT = {"nmos": 2400, "pmos": 2400}   # rows of the attempt-2 tile; a wider device is drawn in fingers
 LOGIC_DRIVE = 0.8           # gate drive of a logic stage while its output swings, over the supply
 
-# pair's n-well, where the kits must differ (R26)
-PAIR_WELL = {"sky130": "TAIL", "sg13g2": "VDD"}
+# The pair's n-well is on VDD on both kits (R26). Part 1 put it on TAIL on SKY130, but a well on
+# TAIL adds its junction to TAIL, which the schematic does not see, and the tile shares one VDD
+# well among its pfets. With the well on VDD the headroom rule alone asks for a 0.42 um mirror
+# on SKY130, whose trip at ff_hot reached 80.7 mV at mean - 3 sigma against the row's 80 mV, and
+# 89.6 mV at MIRROR_WIDTH_MIN (the comparator design study, attempt 2, revision).
+PAIR_WELL = {"sky130": "VDD", "sg13g2": "VDD"}
+
+
+def _fingered(kind: str, width: int, length: int, grid: int) -> tuple[str, int, int, int]:
+    """A device of a total width in the fewest fingers no taller than FINGER_HEIGHT."""
+    fingers = -(-width // FINGER_HEIGHT[kind])
+    return kind, -(-width // (fingers * grid)) * grid, length, fingers
 
 
 @dataclass
@@ -301,12 +314,12 @@ def size(kit_name: str) -> Design:
     well = PAIR_WELL[kit_name]
     table, notes = {}, {"pair_well": well}
 
-    # tail, a ratio of the bias master, in fingers no taller than the VDD band
+    # tail, a ratio of the bias master, in fingers no taller than the tile's rows
     w_master, l_master, fingers_master = plan.master
     table["MBIAS"] = ("pmos", w_master, l_master, fingers_master)
     i_tail = TAIL_SHARE * rows["active_current"]["max"] * 1e-6
     w_tail_total = w_master * fingers_master * i_tail / REFERENCE_CURRENT
-    fingers_tail = math.ceil(w_tail_total / plan.tail_finger - 1e-6)
+    fingers_tail = math.ceil(w_tail_total / FINGER_HEIGHT["pmos"] - 1e-6)
     w_tail = _snap(w_tail_total / fingers_tail, grid)
     table["MT"] = ("pmos", w_tail, l_master, fingers_tail)
     table["MTE"] = ("pmos", w_tail, L_OFF_PFET, 1)
@@ -328,19 +341,22 @@ def size(kit_name: str) -> Design:
     table["MKN"] = ("nmos", *GATE_UNIT, GATE_FINGERS)
 
     # replica clamp, with the clamp and the feedback at one unit until they are sized below
-    table["MCR"] = ("nmos", REPLICA_CLAMP_WIDTH, CLAMP_LENGTH, 1)
+    table["MCR"] = _fingered("nmos", REPLICA_CLAMP_WIDTH, CLAMP_LENGTH, grid)
     table["MCL"] = table["MCR"]
     table["MFL"] = table["MRT"]
 
-    # mirror: the narrowest at the mirror length that leaves the headroom at every corner; MN1
-    # carries half the tail at rest whatever the clamp does
-    w_mirror = max(_snap(MIRROR_ASPECT_MIN * MIRROR_LENGTH, grid), w_min)
+    # mirror: the narrowest at the mirror length that leaves the headroom at every corner, and
+    # no narrower than the trip's mismatch allows; MN1 carries half the tail at rest whatever
+    # the clamp does. Each side is two fingers of half the width.
+    w_mirror = max(_snap(MIRROR_ASPECT_MIN * MIRROR_LENGTH, grid), MIRROR_WIDTH_MIN, MIRROR_FINGERS * w_min)
     for corner in tables.data:
         i_corner = slave_current(tables, corner, table["MBIAS"], table["MT"])
         tail_rest, _, _ = pair_split(tables, corner, table["MP1"], i_corner, 0.0, vref, well)
         allowed = tables.density(corner, "nmos", MIRROR_LENGTH, tail_rest - HEADROOM[kit_name])
         w_mirror = max(w_mirror, _snap(i_corner / 2 / allowed * MIRROR_LENGTH, grid))
-    table["MN1"] = table["MN2"] = table["MND"] = ("nmos", w_mirror, MIRROR_LENGTH, 1)
+    w_finger = -(-w_mirror // (MIRROR_FINGERS * grid)) * grid
+    table["MN1"] = table["MN2"] = ("nmos", w_finger, MIRROR_LENGTH, MIRROR_FINGERS)
+    table["MND"] = ("nmos", w_finger, MIRROR_LENGTH, 1)
 
     # clamp: at the threshold it carries the replica's density, which the pair must balance with
     # twice that current; its width sets that current for the shift wanted at tt
@@ -357,7 +373,7 @@ def size(kit_name: str) -> Design:
     table["MFS"] = ("pmos", w_min, L_OFF_PFET, 1)
 
     # logic: the critical edge OUT_B, EDGE, SET_B, START; every pfet off while blanked at L_OFF_PFET
-    table["MEP"] = ("pmos", EDGE_PULLUP, L_OFF_PFET, 1)
+    table["MEP"] = _fingered("pmos", EDGE_PULLUP, L_OFF_PFET, grid)
     table["MEN"] = ("nmos", w_min, l_min, 1)
     table["MD1P"] = ("pmos", w_min, l_min, 1)
     table["MD1N"] = ("nmos", w_min, plan.l_follow, 1)
@@ -366,8 +382,8 @@ def size(kit_name: str) -> Design:
     table["MD3P"] = ("pmos", w_min, plan.l_chain, 1)
     table["MD3N"] = ("nmos", w_min, plan.l_chain, 1)
     table["MSP"] = ("pmos", w_min, L_OFF_PFET, 1)
-    table["MSN"] = ("nmos", PULSER_PULLDOWN, l_min, 1)
-    table["MLAP"] = ("pmos", LATCH_PULLUP, L_OFF_PFET, 1)
+    table["MSN"] = _fingered("nmos", PULSER_PULLDOWN, l_min, grid)
+    table["MLAP"] = _fingered("pmos", LATCH_PULLUP, L_OFF_PFET, grid)
     table["MLAN"] = ("nmos", 2 * w_min, l_min, 1)
     table["MLBP"] = ("pmos", w_min, L_OFF_PFET, 1)
     table["MLBN"] = ("nmos", w_min, l_min, 1)
