@@ -457,8 +457,9 @@ ff_hot against 48 nA/µm at 0.15 µm. The mirror is 0.6 µm long and takes the
 narrowest width that leaves TAIL − N1 of 150 mV at rest at every corner on
 SKY130. On SG13G2 the pair's n-well sits on VDD, where body effect lifts TAIL
 into the tail's spare room, and the mirror leaves 210 mV, because MP1's
-saturation voltage at rest is up to 196 mV there (ss_hot, in the run below). The well is the one place
-where the template takes a kit parameter. With the well on TAIL on SG13G2
+saturation voltage at rest is up to 196 mV there (ss_hot, in the run below).
+Part 1 kept the SKY130 well on TAIL, so the well was a kit parameter of the
+template; the revision for the tile (below) puts it on VDD on both kits. With the well on TAIL on SG13G2
 (``python -m bobfront.studies.attempt2 --kits sg13g2 --samples 2 --pair-well
 TAIL`` at commit 5fba0fd), the same rule asks for a 15.6/0.6 µm mirror, W/L
 26, which leaves the clamp 73 mV at ff_hot (N1 at 135 mV and OUT at 62 mV at rest), and the
@@ -870,42 +871,122 @@ at their longer lengths bring it inside the window at a cost of about 100 ps.
 The reader's input unit sets both the gap's spread and OUT's capacitance, so
 it stays at 1/0.3 µm.
 
+Revision for the tile
+~~~~~~~~~~~~~~~~~~~~~
+
+Drawing the tile changed four things in the sizing code, and one in how
+the schematic is simulated.
+
+* The pair's n-well is on VDD on both kits. A well on TAIL hangs its junction
+  on TAIL, which the schematic does not see, and the tile shares one VDD well
+  among its pfets. With the well on VDD the headroom rule alone gives a
+  0.42/0.6 µm mirror on SKY130. Its trip spread at ff_hot reached 80.7 mV at
+  mean − 3σ, against the row's 80 mV (``python -m bobfront.studies.attempt2
+  --kits sky130 --pair-well VDD`` at commit bd597e1), so the mirror now has a
+  floor of 1.01 µm a side, the width that part 1 drew. The same study with
+  the mirror held at that width (a scratch driver, not kept) reached 89.6 mV.
+* Each side of the mirror is two fingers of half the width, so that the
+  mirror is common-centroid with its dummies. Every other wide device comes in
+  the fewest fingers no taller than 2.4 µm, the height of the tile's rows: MT
+  2 × 2.19/1 µm, MTE 2.19/0.18 µm, MCR 2 × 2/0.6 µm, MEP 2 × 1.5/0.18 µm, MSN
+  2 × 1.5/0.15 µm and MLAP 2 × 2.4/0.18 µm. The pair keeps two fingers a side.
+* The hysteresis target is 15 mV, which gives one MFL finger. At the old
+  25 mV target the release point at ff_hot was 78.2 mV in part 1's run,
+  below the release_point row's 80 mV, although part 1's record said that
+  every row but the delay held. The runs give about 1.4 times the target.
+* The SKY130 models scale a device's threshold mismatch by
+  1/sqrt(l × w × mult) and ignore m. A device of m fingers therefore drew
+  the mismatch of a single finger in our schematic runs, while the extracted
+  netlist has one instance for each finger, whose errors average. In scratch
+  runs with four-finger pair sides and two-finger mirror sides, the trip σ at
+  tt was 14.5 mV; with mult passed it fell to 9.4 mV. The netlist now
+  passes mult = m on SKY130 (LVS drops it). Part 1's pair had two fingers a
+  side, so its trip spread was drawn somewhat too wide as well; we did not
+  rerun it.
+
+From ``python -m bobfront.studies.attempt2 --kits sky130 sg13g2 --jobs 8``
+at commit fa64129 (``reports/comparator_attempt2.md``), schematic with 4 fF
+per fast node:
+
+.. list-table:: Revised attempt 2, schematic with 4 fF per fast node
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - Delay (ps)
+     - 1081 to 1438
+     - 1301 to 1817
+   * - Trip, mean ± 3σ over 40 samples, worst corner (mV)
+     - 88.7 to 151.8
+     - 94.2 to 145.7
+   * - Release point (mV)
+     - 96.7 to 109.6
+     - 93.0 to 111.0
+   * - Hysteresis (mV)
+     - 17.9 to 23.4
+     - 18.6 to 22.8
+   * - Noise (mV)
+     - 0.87 to 1.39
+     - 0.94 to 1.43
+   * - Active current (µA)
+     - 11.14 to 12.23
+     - 11.96 to 12.74
+   * - Blanked current, either latch state (nA)
+     - 13.3
+     - 60.1
+   * - Rest gap, mean − 3σ, least (mV)
+     - 67.0
+     - 85.7
+   * - TAIL − N1 at rest, least (mV)
+     - 305
+     - 193
+
+On SKY130 the delay is 45 to 105 ps longer than in part 1's run (73 ps at
+tt), and these runs did not separate which change costs it. The likely ones are the wider
+tail switch and the split tail, edge pull-up and latch pull-up, whose fingers
+add junction on TAIL, EDGE and START. The schematic does not see the TAIL
+well's junction that the revision takes off TAIL. The noise at ss_hot is
+1.39 mV against part 1's 1.47 mV. On SG13G2, whose well was already on VDD,
+the revision moved the delay by −5 to +38 ps and left the noise at ss_hot
+at 1.43 mV.
+
 Sizes for the tile, and its margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tile of the next part draws the sizing code's table. The devices that
 differ from attempt 1 are these (finger W/L in µm, times fingers):
 
-.. list-table:: Attempt-2 sizes
+.. list-table:: Attempt-2 sizes, revised for the tile
    :header-rows: 1
 
    * - Device
      - SKY130
      - SG13G2
-   * - MT
-     - 1.46/1 × 3
-     - 1.46/1 × 3
+   * - MT, MTE
+     - 2.19/1 × 2, 2.19/0.18
+     - 2.19/1 × 2, 2.19/0.18
    * - MP1, MP2 (MPD one finger)
-     - 3.98/0.4 × 2
+     - 3.98/0.4 × 2, n-well on VDD
      - 2.19/0.4 × 2, n-well on VDD
-   * - MN1, MN2, MND
-     - 1.01/0.6
-     - 1.97/0.6
+   * - MN1, MN2 (MND one finger)
+     - 0.51/0.6 × 2
+     - 0.99/0.6 × 2
    * - MCL / MCR
-     - 0.88/0.6 / 4/0.6
-     - 0.77/0.6 / 4/0.6
+     - 0.92/0.6 / 2/0.6 × 2
+     - 0.77/0.6 / 2/0.6 × 2
    * - MKN / MKR
      - 1/0.3 × 2 / 1/0.3
      - 1/0.3 × 2 / 1/0.3
    * - MKP / MRT / MFL
-     - 1/2 × 2 / 1/2 / 1/2 × 2
-     - 1/2 × 2 / 1/2 / 1/2 × 2
-   * - MFS, MRE, MTE
-     - 0.42/0.18, 1/0.18, 1.46/0.18
-     - 0.3/0.18, 1/0.18, 1.46/0.18
+     - 1/2 × 2 / 1/2 / 1/2
+     - 1/2 × 2 / 1/2 / 1/2
+   * - MFS, MRE
+     - 0.42/0.18, 1/0.18
+     - 0.3/0.18, 1/0.18
    * - MEP / MSN / MLAP
-     - 3/0.18 / 3/0.15 / 4.8/0.18
-     - 3/0.18 / 3/0.13 / 4.8/0.18
+     - 1.5/0.18 × 2 / 1.5/0.15 × 2 / 2.4/0.18 × 2
+     - 1.5/0.18 × 2 / 1.5/0.13 × 2 / 2.4/0.18 × 2
 
 The wiring on the fast nodes is the margin that the tile must keep. With the
 same sizes, ``python -m bobfront.studies.attempt2 --kits sky130 sg13g2
@@ -963,8 +1044,11 @@ Attempt 2 (section above, schematic with 4 fF per fast node, commit 5fba0fd):
 the pair, a 0.6 µm long mirror sized by headroom, an OUT clamp from N1 with a
 switched replica, a pseudo-NMOS reader and a feedback pull-up switched by D1,
 11 µA of tail. 976 to 1393 ps on SKY130 and 1263 to 1822 ps on SG13G2 at the
-seven corners, with every other row held. Its tile, and the extracted figure
-that the attempt record needs, come next.
+seven corners. Every other row held but the release point at ff_hot on SKY130
+(78.2 mV against 80 mV). Revised for the tile (commit fa64129, section
+"Revision for the tile"): 1081 to 1438 ps on SKY130 and 1301 to 1817 ps on
+SG13G2, with every other row held on the schematic. Its tile, and the
+extracted figure that the attempt record needs, come next.
 
 A third attempt has to change the reader term. The plan puts a zeroed second
 stage behind the pair, which must answer findings R27 to R31 of the design

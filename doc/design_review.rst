@@ -559,9 +559,9 @@ figures quoted below.
      - The supply bench prints MP1's VDS and saturation voltage at rest and
        at the trip point at every corner on both kits, and a row holds the
        difference above zero.
-     - Written for the study. The pair's well is a kit parameter of the
-       sizing code and the candidate template, TAIL on SKY130 and VDD on
-       SG13G2. Scratch runs of an earlier hand netlist of the same topology
+     - Written for the study. The pair's well is on VDD on both kits since
+       the revision of the sizing code for the tile (the comparator design
+       study, attempt 2); part 1 had it on TAIL on SKY130. Scratch runs of an earlier hand netlist of the same topology
        (not kept in the repository) found MP1 below its PSP saturation
        voltage at rest at all seven corners with the well on TAIL, by 37 to
        124 mV, while the well on VDD lifted TAIL by 34 to 125 mV. The study
