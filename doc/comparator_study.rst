@@ -1031,6 +1031,71 @@ mismatch is a term of the trip spread, and keep the rest gap's mean − 3σ
 above 30 mV, the out_rest_gap row that comes with the tile (70.0 mV in the
 run above).
 
+First extraction of attempt 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first compact tile of the revised attempt 2 is drawn on branch
+issue-20-tile, and is not the signed-off tile yet (its area is 685 µm²
+against the 400 µm² row, and OUT and EDGE are over their 4 fF budgets).
+``signoff run signoff/frontend_sky130.toml --only spec -j 7`` on its commit
+569d08e gave, on the extracted netlist:
+
+.. list-table:: Attempt 2, first extracted tile, SKY130
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ps)
+     - TAIL / OUT / reader / logic (ps)
+     - Schematic delay at 4 fF, this revision (ps)
+     - Noise (mV)
+   * - tt
+     - 1494
+     - 191 / 366 / 682 / 255
+     - 1247
+     - 1.17
+   * - ss_hot
+     - 1769
+     - 210 / 460 / 769 / 331
+     - 1438
+     - 1.42
+   * - ss_cold
+     - 1599
+     - 207 / 452 / 580 / 361
+     - 1313
+     - 0.93
+   * - ff_hot
+     - 1493
+     - 189 / 368 / 771 / 165
+     - 1253
+     - 1.39
+   * - ff_cold
+     - 1253
+     - 177 / 297 / 586 / 193
+     - 1081
+     - 0.90
+   * - sf
+     - 1514
+     - 190 / 356 / 684 / 284
+     - 1269
+     - 1.18
+   * - fs
+     - 1479
+     - 192 / 378 / 681 / 229
+     - 1230
+     - 1.16
+
+Its fast nodes carried TAIL 2.82, N1 3.01, OUT 5.20, OUT_B 2.86, EDGE 4.77
+and SET_B 3.53 fF of wiring, against 12.92, 9.40, 7.77, 3.51, 4.49 and
+3.22 fF on the attempt-1 tile. The extracted delay is 170 to 330 ps above the
+schematic with 4 fF on every fast node, and the reader is still its largest
+term. The tile's template differs from the schematic column in one respect:
+it draws the pair with MP2's fingers outside and its dummies off on VDD, and
+the mirror with MN2's fingers outside, so that the dummies load OUT instead of
+TAIL and N1. A Magic extraction of the pair alone puts 2.14 fF of coupling on OUT
+inside the pair, because each drain strip pays about 75 aF per µm of finger
+for a neighbour across a gate. Four femtofarads of wiring is therefore not a
+budget for the metal alone on the pair's drains.
+
 Attempt record for the detection delay
 --------------------------------------
 
