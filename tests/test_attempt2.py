@@ -111,13 +111,13 @@ def test_mirror_keeps_the_headroom_and_the_mismatch_floor(design, tables):
     kind, width, length, fingers = design.table["MN1"]
     assert fingers == attempt2.MIRROR_FINGERS
     assert width * fingers / length >= attempt2.MIRROR_ASPECT_MIN
-    # on SKY130 the floor sets the width, one grid step more than half of it a finger
-    assert attempt2.MIRROR_WIDTH_MIN <= width * fingers < attempt2.MIRROR_WIDTH_MIN + 2 * 10
+    # on SKY130 the floor sets the width, each finger at most one grid step over half of it
+    grid = attempt2.FLOORPLANS["sky130"].grid
+    assert attempt2.MIRROR_WIDTH_MIN <= width * fingers < attempt2.MIRROR_WIDTH_MIN + fingers * grid
 
 
 def test_mirror_is_the_narrowest_that_keeps_the_headroom_on_sg13g2():
-    from bobfront.sizing.attempt2 import load_corners
-    design, tables = attempt2.size("sg13g2"), load_corners("sg13g2")
+    design, tables = attempt2.size("sg13g2"), attempt2.load_corners("sg13g2")
     headroom = attempt2.HEADROOM["sg13g2"] * 1e3
     kind, width, length, fingers = design.table["MN1"]
     assert width * fingers > attempt2.MIRROR_WIDTH_MIN
@@ -168,7 +168,7 @@ def test_wide_devices_come_in_fingers_no_taller_than_the_rows(design):
         kind, width, _, fingers = design.table[name]
         assert width <= attempt2.FINGER_HEIGHT[kind], name
         if total is not None:
-            assert total <= width * fingers < total + fingers * 10, name
+            assert total <= width * fingers < total + fingers * attempt2.FLOORPLANS["sky130"].grid, name
 
 
 def test_fingered_takes_the_fewest_fingers():

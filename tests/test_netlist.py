@@ -102,4 +102,4 @@ def test_sky130_scales_mismatch_by_mult_and_not_by_m():
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/spice"
     for device in ("nfet_01v8", "pfet_01v8"):
         text = (models / f"sky130_fd_pr__{device}.pm3.spice").read_text()
-        assert f"vth0_slope/sqrt(l*w*mult)" in text, device
+        assert "vth0_slope/sqrt(l*w*mult)" in text, device

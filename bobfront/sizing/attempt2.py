@@ -63,10 +63,15 @@ LOGIC_DRIVE = 0.8           # gate drive of a logic stage while its output swing
 PAIR_WELL = {"sky130": "VDD", "sg13g2": "VDD"}
 
 
+def _finger_width(width: int, fingers: int, grid: int) -> int:
+    """A finger's width on the grid, so that the fingers together are at least the width."""
+    return -(-width // (fingers * grid)) * grid
+
+
 def _fingered(kind: str, width: int, length: int, grid: int) -> tuple[str, int, int, int]:
     """A device of a total width in the fewest fingers no taller than FINGER_HEIGHT."""
     fingers = -(-width // FINGER_HEIGHT[kind])
-    return kind, -(-width // (fingers * grid)) * grid, length, fingers
+    return kind, _finger_width(width, fingers, grid), length, fingers
 
 
 @dataclass
@@ -354,7 +359,7 @@ def size(kit_name: str) -> Design:
         tail_rest, _, _ = pair_split(tables, corner, table["MP1"], i_corner, 0.0, vref, well)
         allowed = tables.density(corner, "nmos", MIRROR_LENGTH, tail_rest - HEADROOM[kit_name])
         w_mirror = max(w_mirror, _snap(i_corner / 2 / allowed * MIRROR_LENGTH, grid))
-    w_finger = -(-w_mirror // (MIRROR_FINGERS * grid)) * grid
+    w_finger = _finger_width(w_mirror, MIRROR_FINGERS, grid)
     table["MN1"] = table["MN2"] = ("nmos", w_finger, MIRROR_LENGTH, MIRROR_FINGERS)
     table["MND"] = ("nmos", w_finger, MIRROR_LENGTH, 1)
 
